@@ -42,12 +42,12 @@ Cd3 d3 0 50f
 set num_threads=1
 save col
 alter @ipix[dc] = 0
-tran 0.1n 360.25n
+tran 0.1n 360.25n 0 1n
 meas tran col_zero avg v(col) from=335.25n to=360.25n
 * kept as a variable: the next run starts a new plot
 set zero_v = "$&col_zero"
 alter @ipix[dc] = 32e-6
-tran 0.1n 360.25n
+tran 0.1n 360.25n 0 1n
 meas tran col_full avg v(col) from=335.25n to=360.25n
 let swing = abs(col_full - $zero_v) * 1000
 echo "col_zero_v = $zero_v"

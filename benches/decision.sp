@@ -52,7 +52,7 @@ foreach k 1 8 15
   let hi = (2 * kk) * 1e-6
   alter @ipix[pulse] = [ $&lo $&hi 122.25n 1n 1n 24n 50n ]
   save clk vddd xq.t$k
-  tran 0.05n 360n
+  tran 0.05n 360n 0 0.25n
   let half = mean(v(vddd)) / 2
   meas tran trise when v(xq.t$k)=$&half rise=2
   meas tran tfall when v(xq.t$k)=$&half fall=2

@@ -46,7 +46,7 @@ set num_threads=1
 foreach icol 0 32
   let ua = $icol
   alter @ipix[dc] = $&ua * 1e-6
-  tran 0.1n 136n
+  tran 0.1n 136n 0 1n
   meas tran vdda find v(vdda) at=135.05n
   meas tran vx find v(xq.x) at=135.05n
   meas tran vd find v(xq.d) at=135.05n

@@ -62,7 +62,7 @@ Xcmp15 vdda vddd 0 in15 phi phib t15 vcn vcp comparator
 .control
 set num_threads=1
 save i(vm) v(x) v(xinput.g1) v(gn)
-tran 0.1n 890n
+tran 0.1n 890n 0 0.5n
 let im = i(vm) * 1e6
 wrdata step.txt im v(x) v(xinput.g1) v(gn)
 meas tran i_low find im at=290n

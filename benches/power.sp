@@ -41,7 +41,7 @@ Cd3 d3 0 50f
 .control
 set num_threads=1
 save vdda vddd iref vdda#branch vddd#branch
-tran 0.1n 510.25n
+tran 0.1n 510.25n 0 1n
 * instantaneous powers as vectors, then their averages over the ten periods
 let pa = -v(vdda) * i(vdda)
 let pd = -v(vddd) * i(vddd)

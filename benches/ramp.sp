@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk d3 d2 d1 d0 mon
-tran 0.1n 4475.25n 205n
+tran 0.1n 4475.25n 205n 1n
 wrdata ramp.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)
 .endc
 .end

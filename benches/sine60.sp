@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk d3 d2 d1 d0 mon
-tran 0.1n 1820.2500n 130n
+tran 0.1n 1820.2500n 130n 1n
 wrdata sine.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)
 .endc
 .end

@@ -27,7 +27,8 @@ RESET_RELEASE = 50e-9
 START_RISE = 100e-9
 HOLD_CLOCKS = 4
 EXIT_CLOCKS = 20
-TIME_STEP = 0.1e-9
+TIME_STEP = 0.1e-9              # output grid of wrdata
+MAX_STEP = 1e-9                 # internal step cap: ngspice caps it at TIME_STEP without one
 
 # LOGIC LEVELS, as a share of vdd
 RAIL_LOW = 0.2
@@ -280,7 +281,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(WAVE_NAMES[1:])}
-tran {ns(TIME_STEP)} {ns(stop)}
+tran {ns(TIME_STEP)} {ns(stop)} 0 {ns(MAX_STEP)}
 wrdata testmode.txt {' '.join(WAVE_NAMES[1:])}
 .endc
 .end

@@ -176,7 +176,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk d3 d2 d1 d0 mon
-tran 0.1n {stop:.3f}n
+tran 0.1n {stop:.3f}n 0 1n
 wrdata {output} v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)
 .endc
 .end
