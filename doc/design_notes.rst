@@ -60,6 +60,11 @@ Test DAC master
   auxiliary amplifier also uses, it moved x by 4 mV in normal operation. The master is
   now diode-connected through a PMOS cascode and the OTA drives the cascode's gate, so the
   master's drain follows it as a source follower. The ringing is gone in the same run.
+- The first run of the dac_loop bench, which opens that loop at the cascode's gate, gave
+  47, 46 and 61 degrees of phase margin (tt, ss and ff, schematic) with crossovers of 72,
+  88 and 42 MHz: met, but with nothing left for the array's wiring. The 0.15 pF capacitor
+  on the OTA's output did not set the dominant pole alone. At 0.6 pF (W = L = 8) the same
+  bench gives 75, 71 and 82 degrees at 23, 35 and 12 MHz.
 
 Active diode
 ------------

@@ -18,7 +18,7 @@ XMc1 vc vcp f1 vdda sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps
 XMc2 n2 vcp f2 vdda sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMc1
 XMn2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
 XMn1 vc n2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink at vc, which sits near 0.65 V
-XCvc vss vc vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.15 pF: the OTA's dominant pole
+XCvc vss vc vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.6 pF: the OTA's dominant pole, crossover near 25 MHz for 60 deg
 XCbd vdda idac vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the gate line while units switch
 
 * BINARY UNITS, 0.5 UA EACH
