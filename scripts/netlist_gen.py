@@ -24,8 +24,8 @@ def mirror_array():
     out.append(mos("Mmc", "d", "vcn", "dm", "vss", "nfet", 10, 0.5, note="cascode, same drain voltage as the copies"))
     out.append(mos("Mm", "dm", "gn", "vss", "vss", "nfet", 10, 4, note="40 um2 for 0.1 uA sigma at 40 uA"))
     for k in COMPARATORS:
-        out.append(mos(f"Mcc{k}", f"in{k}", "vcn", f"c{k}", "vss", "nfet", 10, 0.5))
-        out.append(mos(f"Mc{k}", f"c{k}", "gn", "vss", "vss", "nfet", 10, 4))
+        out.append(mos(f"Mcc{k}", f"in{k}", "vcn", f"c{k}", "vss", "nfet", 10, 0.5, note="as the master's cascode"))
+        out.append(mos(f"Mc{k}", f"c{k}", "gn", "vss", "vss", "nfet", 10, 4, note="as the master"))
     out.append("")
 
     out.append("* PMOS BIAS MASTER, STANDING-BIAS LEG, BIAS-CANCEL LEGS")
@@ -33,14 +33,15 @@ def mirror_array():
     out.append(mos("Mbc", "ibm", "vcp", "bm", "vdda", "pfet", 8, 0.5, note="cascoded diode: master VSD matches the legs"))
     out.append(mos("Mbx", "x", "ibm", "vdda", "vdda", "pfet", 16, 2, note="standing bias into x"))
     for k in COMPARATORS:
-        out.append(mos(f"Mbl{k}", f"p{k}", "ibm", "vdda", "vdda", "pfet", 16, 2))
+        out.append(mos(f"Mbl{k}", f"p{k}", "ibm", "vdda", "vdda", "pfet", 16, 2, note="as the bias master"))
     out.append("")
 
     out.append("* THRESHOLD MASTER AND LEGS, 1 UA UNITS")
     out.append(mos("Mt", "tm", "vbt", "vdda", "vdda", "pfet", 3, 2, units=29, note="29 units, 6 um2 each"))
     out.append(mos("Mtc", "vbt", "vcp", "tm", "vdda", "pfet", 29, 0.5, note="cascoded diode"))
     for k in COMPARATORS:
-        out.append(mos(f"Ml{k}", f"p{k}", "vbt", "vdda", "vdda", "pfet", 3, 2, units=2 * k - 1))
+        out.append(mos(f"Ml{k}", f"p{k}", "vbt", "vdda", "vdda", "pfet", 3, 2, units=2 * k - 1,
+                       note=f"{2 * k - 1} master units for {2 * k - 1} uA"))
         out.append(mos(f"Mlc{k}", f"in{k}", "vcp", f"p{k}", "vdda", "pfet", 2 * k + 7, 0.5,
                        note="1 uA per um, as the x reference follower"))
     out.append("")
@@ -48,8 +49,10 @@ def mirror_array():
     out.append("* TRIM FEED INTO THE THRESHOLD MASTER, 0.25 UA UNITS")
     out.append(mos("Mf", "vbt", "iref", "vss", "vss", "nfet", 1, 4, units=100, note="base of 100 units"))
     for bit in range(5):
-        out.append(mos(f"Ms{bit}", "vbt", f"trim{bit}", f"fs{bit}", "vss", "nfet", 0.42, 0.15, note="switch"))
-        out.append(mos(f"Mf{bit}", f"fs{bit}", "iref", "vss", "vss", "nfet", 1, 4, units=2 ** bit))
+        out.append(mos(f"Ms{bit}", "vbt", f"trim{bit}", f"fs{bit}", "vss", "nfet", 0.42, 0.15,
+                       note="minimum switch: at most 4 uA, its drop is a few mV"))
+        out.append(mos(f"Mf{bit}", f"fs{bit}", "iref", "vss", "vss", "nfet", 1, 4, units=2 ** bit,
+                       note=f"{2 ** bit} iref units, {2 ** bit * 0.25:g} uA"))
     out.append("")
 
     out.append("* ESTIMATED WIRE LOADS, leave once drawn")
@@ -63,7 +66,7 @@ def mirror_array():
 
 
 # STATIC GATES FOR THE ENCODER, minimum length; NMOS stacks widened by their height
-def gate_inv(name, a, y, wn=0.42, wp=0.84, l=0.15, note=""):
+def gate_inv(name, a, y, wn=0.42, wp=0.84, l=0.15, note="minimum, PMOS twice for equal edges"):
     return [mos(f"{name}p", y, a, "vddd", "vddd", "pfet", wp, l, note=note),
             mos(f"{name}n", y, a, "vss", "vss", "nfet", wn, l)]
 
