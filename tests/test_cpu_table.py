@@ -29,7 +29,7 @@ class CpuTable(unittest.TestCase):
 
     def test_garbled_line_fails(self):
         with self.assertRaises(cpu_table.TableError):
-            cpu_table.read_log([RAMP_TT, "Command exited with non-zero status 1"])
+            cpu_table.read_log([RAMP_TT, "236.62 1.78 ngspice -b run.sp"])
 
     def test_failed_run_counted(self):
         runs = cpu_table.read_log(["Command exited with non-zero status 1", LOOP_TT])
