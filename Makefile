@@ -1,12 +1,14 @@
 # rhiqcol: netlists, tests, sign-off and the longer sweeps
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rhiqcol.toml
 CORNER ?= tt_025C_1v80
 RUN := build/signoff/rhiqcol.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all netlists check-netlists tests test-measure test-rtl signoff ramp plot headroom mismatch30 clean
+.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl signoff ramp plot headroom mismatch30 clean
 
 all: netlists tests
 
@@ -16,6 +18,17 @@ netlists:
 
 check-netlists: netlists
 	git diff --exit-code -- spice/mirror_array.sp spice/encoder.sp spice/rhiqcol.sp
+
+# LAYOUT: mirror_array drawn from the kit's generators into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_array.tcl > build/magic_layout.log 2>&1 || { tail -20 build/magic_layout.log; exit 1; }
+	test -s build/layout/mirror_array.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mirror_array.gds doc/mirror_array.png
 
 # TESTS
 tests: test-measure test-rtl

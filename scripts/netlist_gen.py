@@ -52,12 +52,6 @@ def mirror_array():
         out.append(mos(f"Mf{bit}", f"fs{bit}", "iref", "vss", "vss", "nfet", 1, 4, units=2 ** bit))
     out.append("")
 
-    out.append("* ESTIMATED WIRE LOADS, leave once drawn")
-    out.append("Cwgn gn vss 300f")
-    out.append("Cwvbt vbt vss 150f")
-    out.append("Cwibm ibm vss 150f")
-    for k in COMPARATORS:
-        out.append(f"Cwin{k} in{k} vss 20f")
     out.append(".ends mirror_array")
     return "\n".join(out) + "\n"
 
