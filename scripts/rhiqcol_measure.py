@@ -18,6 +18,9 @@ RAIL_LOW = 0.2
 RAIL_HIGH = 0.8
 CLOCK_SWING_MIN_V = 0.5  # below this the clock column is treated as dead
 
+# ARRAY SWEEP: the swept column current, then copy k less leg k at each comparator input
+ARRAY_COLUMNS = ("sweep",) + tuple(f"in{k}" for k in range(1, CODES))
+
 # APERTURE SEARCH
 APERTURE_STEP_NS = 0.05
 APERTURE_STEPS = 200  # 0 to 10 ns
@@ -28,7 +31,7 @@ class MeasureError(Exception):
 
 
 # PARSING
-def parse_file(path):
+def parse_file(path, columns=COLUMNS, scale="time"):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -41,31 +44,32 @@ def parse_file(path):
         raise MeasureError(f"{path}: empty file")
 
     header = lines[0].split()
-    if len(header) != len(COLUMNS):
+    if len(header) != len(columns):
         raise MeasureError(
-            f"{path}: header has {len(header)} columns, expected {len(COLUMNS)} "
-            f"({' '.join(COLUMNS)}) as written by wrdata with wr_singlescale set")
-    if header[0] != "time" or any(_is_number(name) for name in header):
+            f"{path}: header has {len(header)} columns, expected {len(columns)} "
+            f"({' '.join(columns)}) as written by wrdata with wr_singlescale set")
+    if header[0] != scale or any(_is_number(name) for name in header):
         raise MeasureError(f"{path}: bad header line: {lines[0].strip()}")
 
-    wave = {name: [] for name in COLUMNS}
+    wave = {name: [] for name in columns}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
+        if len(fields) != len(columns):
             raise MeasureError(
-                f"{path}: line {number} has {len(fields)} values, expected {len(COLUMNS)}")
+                f"{path}: line {number} has {len(fields)} values, expected {len(columns)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}: line {number} is not numeric: {line.strip()}")
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}: line {number} holds a non-finite value")
-        if wave["time"] and values[0] < wave["time"][-1]:
-            raise MeasureError(f"{path}: time goes backwards at line {number}")
-        for name, value in zip(COLUMNS, values):
+        first = wave[columns[0]]
+        if first and (values[0] < first[-1] or (scale != "time" and values[0] == first[-1])):
+            raise MeasureError(f"{path}: {scale} goes backwards at line {number}")
+        for name, value in zip(columns, values):
             wave[name].append(value)
 
-    if len(wave["time"]) < 2:
+    if len(wave[columns[0]]) < 2:
         raise MeasureError(f"{path}: fewer than 2 data rows")
     return wave
 
@@ -219,6 +223,25 @@ def threshold_error_max(levels):
     return max(abs(level - ideal) / LSB_UA for level, ideal in zip(levels, IDEAL_THRESHOLDS_UA))
 
 
+def array_thresholds(wave):
+    """Column current in uA at which each difference current changes sign, None where it
+    never does. The sweep is in amperes."""
+    sweep = wave["sweep"]
+    found = []
+    for k in range(1, CODES):
+        current = wave[f"in{k}"]
+        changes = [i for i in range(1, len(sweep)) if (current[i - 1] > 0) != (current[i] > 0)]
+        if len(changes) > 1:
+            raise MeasureError(f"difference current {k} changes sign {len(changes)} times")
+        if not changes:
+            found.append(None)
+            continue
+        i = changes[0]
+        x0, x1, c0, c1 = sweep[i - 1], sweep[i], current[i - 1], current[i]
+        found.append(1e6 * (x0 + (x1 - x0) * c0 / (c0 - c1)))
+    return found
+
+
 # APERTURE FIT
 def best_run_middle(scores):
     """Index in the middle of the longest run of the lowest score."""
@@ -247,9 +270,9 @@ def fit_aperture(wave):
 
 
 # COMMAND LINE
-def check_count(found, expected):
+def check_count(found, expected, what="conversions"):
     if found != expected:
-        raise MeasureError(f"found {found} conversions, expected {expected}")
+        raise MeasureError(f"found {found} {what}, expected {expected}")
 
 
 def ramp_figures(wave, expected, report):
@@ -274,6 +297,15 @@ def sine_figures(wave, expected, report):
     report("missing_codes", missing_codes(codes))
 
 
+def array_figures(wave, expected, report):
+    check_count(len(wave["sweep"]), expected, "sweep points")
+    levels = array_thresholds(wave)
+    report("dnl_max_lsb", dnl_max(levels))
+    for k, level in enumerate(levels, start=1):
+        report(f"threshold_{k:02d}_ua", level)
+    report("threshold_error_max_lsb", threshold_error_max(levels))
+
+
 def emit(name, value):
     text = str(value) if isinstance(value, int) else f"{value:.4f}"
     print(f"{name} = {text}", flush=True)
@@ -281,9 +313,10 @@ def emit(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rhiqcol conversion figures from a wrdata file")
-    parser.add_argument("bench", choices=("ramp", "sine"))
+    parser.add_argument("bench", choices=("ramp", "sine", "array"))
     parser.add_argument("file", nargs="?", help="wrdata file, default $SIGNOFF_DIR/<bench>.txt")
-    parser.add_argument("--expect", type=int, required=True, help="number of conversions")
+    parser.add_argument("--expect", type=int, required=True,
+                        help="number of conversions, or of sweep points for array")
     args = parser.parse_args(argv)
 
     try:
@@ -293,9 +326,11 @@ def main(argv=None):
             if not folder:
                 raise MeasureError("no FILE given and SIGNOFF_DIR is not set")
             path = os.path.join(folder, f"{args.bench}.txt")
-        wave = parse_file(path)
-        figures = ramp_figures if args.bench == "ramp" else sine_figures
-        figures(wave, args.expect, emit)
+        if args.bench == "array":
+            array_figures(parse_file(path, ARRAY_COLUMNS, "i-sweep"), args.expect, emit)
+        else:
+            figures = ramp_figures if args.bench == "ramp" else sine_figures
+            figures(parse_file(path), args.expect, emit)
     except MeasureError as error:
         print(f"rhiqcol_measure: {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -276,5 +276,107 @@ class BadFiles(unittest.TestCase):
         self.check_fails("weak_clock.txt", "clock swings only 0.100 V")
 
 
+def write_sweep(path, levels_ua, sign=1.0, points=129, step_ua=0.25, header=None):
+    # Difference current k falls through zero at levels_ua[k - 1], 1 uA per uA of column.
+    names = ["i-sweep"] + [f"i(vin{k})" for k in range(1, 16)]
+    with open(path, "w") as out:
+        out.write(header if header is not None else " ".join(names) + "\n")
+        for n in range(points):
+            column = n * step_ua
+            currents = [sign * (level - column) * 1e-6 for level in levels_ua]
+            out.write(" ".join(f"{v: .10e}" for v in [column * 1e-6] + currents) + "\n")
+
+
+class ArraySweep(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def sweep(self, levels, **options):
+        path = os.path.join(self.folder.name, "array.txt")
+        write_sweep(path, levels, **options)
+        return run("array", path, "--expect", "129")
+
+    def moved(self, changes):
+        levels = list(measure.IDEAL_THRESHOLDS_UA)
+        for k, shift in changes.items():
+            levels[k - 1] += shift
+        return levels
+
+    def test_ideal_thresholds(self):
+        code, figures, _ = self.sweep(measure.IDEAL_THRESHOLDS_UA)
+        self.assertEqual(code, 0)
+        self.assertLess(figures["dnl_max_lsb"], 0.001)
+        for k in range(1, 16):
+            self.assertAlmostEqual(figures[f"threshold_{k:02d}_ua"], 2 * k - 1, delta=0.001)
+
+    def test_moved_threshold_between_points(self):
+        # 13.6 uA lies between sweep points: the step below is 1.3 LSB wide, the one above 0.7
+        code, figures, _ = self.sweep(self.moved({7: 0.6}))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["threshold_07_ua"], 13.6, delta=0.001)
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 0.3, delta=0.001)
+        self.assertAlmostEqual(figures["threshold_error_max_lsb"], 0.3, delta=0.001)
+
+    def test_worst_in_either_order(self):
+        for changes in ({3: -0.3, 11: 0.9}, {3: 0.9, 11: -0.3}):
+            code, figures, _ = self.sweep(self.moved(changes))
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["dnl_max_lsb"], 0.45, delta=0.001)
+
+    def test_sign_of_the_difference_does_not_matter(self):
+        levels = self.moved({5: 0.4})
+        _, rising, _ = self.sweep(levels, sign=-1.0)
+        _, falling, _ = self.sweep(levels)
+        self.assertEqual(rising, falling)
+
+    def test_threshold_past_the_sweep_fails(self):
+        code, _, err = self.sweep(self.moved({15: 4.0}))
+        self.assertNotEqual(code, 0)
+        self.assertIn("thresholds 15 not found", err)
+
+    def test_current_that_crosses_twice_fails(self):
+        path = os.path.join(self.folder.name, "array.txt")
+        write_sweep(path, measure.IDEAL_THRESHOLDS_UA)
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        fields = lines[50].split()
+        fields[3] = "1e-6"  # in3 at 12.25 uA, long past its 5 uA threshold
+        lines[50] = " ".join(fields)
+        with open(path, "w") as out:
+            out.write("\n".join(lines) + "\n")
+        code, _, err = run("array", path, "--expect", "129")
+        self.assertNotEqual(code, 0)
+        self.assertIn("difference current 3 changes sign 3 times", err)
+
+    def test_wrong_point_count_fails(self):
+        code, figures, err = self.sweep(measure.IDEAL_THRESHOLDS_UA, points=100)
+        self.assertNotEqual(code, 0)
+        self.assertIn("found 100 sweep points, expected 129", err)
+
+    def test_missing_column_fails(self):
+        code, figures, err = self.sweep(measure.IDEAL_THRESHOLDS_UA, header="i-sweep i(vin1)\n")
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("header has 2 columns, expected 16", err)
+
+    def test_transient_file_is_refused(self):
+        code, _, err = run("array", os.path.join(CASES, "short_header.txt"), "--expect", "129")
+        self.assertNotEqual(code, 0)
+        self.assertIn("header has 6 columns", err)
+
+    def test_sweep_going_backwards_fails(self):
+        path = os.path.join(self.folder.name, "array.txt")
+        write_sweep(path, measure.IDEAL_THRESHOLDS_UA)
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        lines[10], lines[11] = lines[11], lines[10]
+        with open(path, "w") as out:
+            out.write("\n".join(lines) + "\n")
+        code, _, err = run("array", path, "--expect", "129")
+        self.assertNotEqual(code, 0)
+        self.assertIn("i-sweep goes backwards at line 12", err)
+
+
 if __name__ == "__main__":
     unittest.main()
