@@ -49,7 +49,7 @@ LOG_FAULTS = re.compile(
 TOP_INCLUDE = re.compile(r"^\s*\.include\s+[\"']?\.\./spice/rhiqcol\.sp[\"']?\s*$", re.IGNORECASE)
 LEAF_INCLUDE = re.compile(r"^\s*\.inc(lude)?\s", re.IGNORECASE)
 TOP_FILE = "rhiqcol_top.spice"
-LEAVES_FILE = "other_leaves.spice"  # the leaves that $SIGNOFF_NETLIST (test_dac) does not hold
+LEAVES_FILE = "other_leaves.spice"  # the leaves that $SIGNOFF_NETLIST (mirror_array) does not hold
 VVP_FILE = "rhiqcol_sequencer.vvp"
 
 

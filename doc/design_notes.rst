@@ -114,6 +114,60 @@ Comparator
   twice its size no longer tripped within +-2 uA. The latch has to be enlarged and its
   balance redone; dnl_mismatch stays open until then.
 
+Mirror array layout
+-------------------
+
+The array is drawn by layout/mirror_array.tcl (``make layout``) from the kit's Magic device
+generators, one guarded device per unit, and is placed in five groups from the bottom up:
+the trim switches, the trim feed grid, the NMOS copies with their cascodes, the PMOS
+cascodes, the bias legs and the threshold grid. Every grid is common centroid. Its cells
+are paired through the grid's centre, the pairs are dealt out so that each leg spreads
+evenly, and a dummy unit closes every row and a dummy row every grid. The NMOS copies and
+the bias legs are split into two half-width units for this, which LVS merges back. A leg
+with an odd count keeps one unit unpaired in the pairs nearest the centre, so its centroid
+is off by at most 0.17 of a unit pitch (0.5 for leg 1, a single unit). Each drain rises in
+metal 3 to its own metal 2 track in the channel above its row, and every track runs right
+to one metal 3 spine per net.
+
+The array's own row (array_dnl, benches/array.sp, extracted, ``signoff run
+signoff/mirror_array.toml``) gave a largest |DNL| of 0.16 to 0.32 LSB over its eight
+fixed-seed mismatch samples at tt, against 0.5 LSB. With nominal devices the same bench
+gives 0.002 LSB at tt and 0.017 LSB at ss and ff, with threshold 15 at 29.00, 28.77 and
+29.14 uA (``signoff sim signoff/mirror_array.toml array --samples 0`` at the three
+corners).
+
+- Guard rings with metal on two adjacent sides failed Magic's own DRC at the corners
+  (mcon.2, mcon.1) in a single generated device. The rings now carry metal on the top and
+  bottom only, and sources on the ring's net are tied to the top side.
+- Abutted units shared their guard rings, but the two rings' contacts did not line up and
+  gave thousands of ct.2, licon.2 and m1.1 errors. Units now stand 0.5 um apart ring to
+  ring, close enough that their wells merge and far enough that taps and contacts stay
+  apart.
+- The PMOS cascodes differ in width, and their wells left notches that broke nwell.2a.
+  That row keeps 1.8 um between rings, and each group keeps 2.4 um from the next.
+- The array bench first swept the column in 0.25 uA steps and took over 10 minutes a
+  sample, because ngspice under signoff fell back on gmin stepping at every point. It
+  now takes 2 uA steps, which gave the same thresholds within 0.001 uA.
+
+Extracted wiring capacitance against the estimates it replaces, summed over every
+capacitor on the net (to the rails and to other nets), from ``signoff run
+signoff/mirror_array.toml`` (parasitics "c"):
+
+===========  =============  ==============  =================
+Net          Estimate (fF)  Extracted (fF)  To the rails (fF)
+===========  =============  ==============  =================
+gn           300            125             104
+vbt          150            791             547
+ibm          150            152             99
+in1 to in15  20             60 to 70        9 to 22
+fs0 to fs4   none           33 to 134       10 to 34
+===========  =============  ==============  =================
+
+vbt is the threshold master's gate line, which runs over all eight rows of the threshold
+grid. The gates of its 254 units (6 um2 each) still load it far more than the wiring. The
+comparator inputs carry about 50 fF more than the estimate. About 12 fF of it couples to
+the neighbouring inputs, because their tracks run side by side in the cascode channels.
+
 Benches
 -------
 

@@ -12,6 +12,7 @@ set cascode_l 0.5
 set copy_cascode_w 10
 set bias_cascode_w 8
 set master_cascode_w $threshold_units
+set leg_cascode_w 7            ;# plus 2k for leg k
 
 # GRID
 set track 160                  ;# channel track pitch, 5 nm units
@@ -74,8 +75,9 @@ proc shape {kind w l} {
 
 # ROWS
 # A unit is {w source drain gate}, or {w dummy}. Sources on the ring's own net are tied to
-# the top of the ring in metal1 (metal on the ring's sides would clash at its corners); every other source and drain rises in metal3 to its track in the
-# channel above the row, and the tracks run right to one metal3 spine per net.
+# the top of the ring in metal1, because metal on the ring's sides clashes at its corners.
+# Every other source and drain rises in metal3 to its track in the channel above the row,
+# and the tracks run right to one metal3 spine per net.
 set stubs {}
 set taps {}
 set ports_below {}
@@ -157,7 +159,7 @@ proc row {ybase x0 kind l ring units {gates rail} {space 0}} {
     return [expr {$base + max([llength $nets] * $track, 2 * $gap) + $gap}]
 }
 
-# A row of dummies sharing its ring with the row it abuts.
+# A row of dummies only
 proc dummies {ybase x0 kind w l ring count} {
     global apart
     row $ybase $x0 $kind $l $ring [lrepeat $count [list $w dummy]]
@@ -245,6 +247,8 @@ tech unlock *
 set y 0
 
 # trim switches at the bottom edge, gates down to their pins
+# A dummy stands between two switches, because their drain and source vias are closer
+# than a metal3 space to the next switch's.
 set units {}
 for {set bit 0} {$bit < $trim_bits} {incr bit} {
     lappend units [list $switch_w fs$bit vbt trim$bit] [list $switch_w dummy]
@@ -278,10 +282,10 @@ foreach leg [lindex $pattern 0] {
 set y [row [expr {$y + $gap}] 0 nfet $cascode_l vss $units]
 set y [expr {$y + 4 * $gap}]
 
-# PMOS cascodes beside the threshold array
+# PMOS cascodes of the bias master, threshold master and legs
 set units [list [list $bias_cascode_w bm ibm vcp] [list $master_cascode_w tm vbt vcp]]
 for {set k 1} {$k <= $comparators} {incr k} {
-    lappend units [list [expr {2 * $k + 7}] p$k in$k vcp]
+    lappend units [list [expr {2 * $k + $leg_cascode_w}] p$k in$k vcp]
 }
 set y [row $y 0 pfet $cascode_l vdda $units rail $wells_apart]
 set y [expr {$y + 4 * $gap}]
