@@ -130,11 +130,14 @@ metal 3 to its own metal 2 track in the channel above its row, and every track r
 to one metal 3 spine per net.
 
 The array's own row (array_dnl, benches/array.sp, extracted, ``signoff run
-signoff/mirror_array.toml``) gave a largest |DNL| of 0.16 to 0.32 LSB over its eight
+signoff/mirror_array.toml``) gave a largest absolute DNL of 0.16 to 0.32 LSB over its eight
 fixed-seed mismatch samples at tt, against 0.5 LSB. With nominal devices the same bench
 gives 0.002 LSB at tt and 0.017 LSB at ss and ff, with threshold 15 at 29.00, 28.77 and
 29.14 uA (``signoff sim signoff/mirror_array.toml array --samples 0`` at the three
-corners).
+corners). The whole-circuit ramp with the extracted array (``signoff sim
+signoff/rhiqcol.toml ramp --corner tt_025C_1v80 --samples 0``) converted all 170 inputs
+with no code error and no missing code, with a DNL of 0.10 LSB and threshold 1 at 1.41 uA,
+the largest threshold error at 0.20 LSB.
 
 - Guard rings with metal on two adjacent sides failed Magic's own DRC at the corners
   (mcon.2, mcon.1) in a single generated device. The rings now carry metal on the top and

@@ -29,10 +29,13 @@ DAC; doc/test_mode.rst gives its timing and the trim procedure.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn or extracted yet), from
+The lines marked "extracted array" simulate the mirror array extracted from its layout,
+with the other blocks as schematics. Every other line is from the schematic, with the
+array's estimated wire loads, and was made before the array was drawn; those rows have not
+been run again on the extracted array. The figures come from
 `signoff sim signoff/rhiqcol.toml BENCH --corner CORNER --samples 0` runs made here on
-2026-12-25 with the circuit of the commit that carries this table, or from a CI run of
-that circuit (.ci/run on a clean clone, `signoff run signoff/rhiqcol.toml`, verdict
+2026-12-25, or from a CI run of
+the schematic circuit (.ci/run on a clean clone, `signoff run signoff/rhiqcol.toml`, verdict
 SIGNOFF OPEN) where a line says "CI run". An earlier CI run was stopped once its rows had been
 read, so that the open ones could be listed; the second ran to the end and gave the same
 figures. The CI run's own figures are in its log (build/signoff/rhiqcol/report.json).
@@ -42,6 +45,8 @@ Open rows and their best figures are listed in signoff/pending.
 |---|---|---|---|
 | conversion_typical | 0 code errors | 0 of 170, no missing code | ramp, tt_025C_1v80 |
 | DNL, nominal devices (no row) | | 0.10 LSB; largest threshold error 0.10 LSB | ramp, tt_025C_1v80 |
+| conversion_typical, extracted array | 0 code errors | 0 of 170, no missing code, DNL 0.10 LSB, largest threshold error 0.20 LSB (threshold 1 at 1.41 uA) | ramp, tt_025C_1v80 |
+| array_dnl, extracted array | 0.5 LSB in each of 8 mismatch samples | 0.16 to 0.32 LSB | array, tt, samples 1 to 8 (`signoff run signoff/mirror_array.toml`) |
 | dnl_mismatch | 0.5 LSB in each of 8 mismatch samples | 0.70 to 1.11 LSB: **not met** | ramp, tt, samples 1 to 8, CI run (`signoff run`) |
 | conversion_ramp | 0 code errors | 0 of 170 at ss and ff, DNL 0.10 LSB, threshold error up to 0.20 LSB | ramp, ss_n40C_1v71 and ff_105C_1v89, CI run |
 | conversion_sine | 0 code errors | 7 of 100 at tt (ss 4, ff 8), aperture 6.6 ns at tt: **not met** | sine, three corners, CI run |
