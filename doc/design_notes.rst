@@ -127,7 +127,8 @@ the bias legs are split into two half-width units for this, which LVS merges bac
 with an odd count keeps one unit unpaired in the pairs nearest the centre, so its centroid
 is off by at most 0.17 of a unit pitch (0.5 for leg 1, a single unit). Each drain rises in
 metal 3 to its own metal 2 track in the channel above its row, and every track runs right
-to one metal 3 spine per net.
+to one metal 3 spine per net. The comparator inputs have their spines just right of the
+cascode rows, two pitches apart, and all other spines stand right of the widest grid.
 
 The array's own row (array_dnl, benches/array.sp, extracted, ``signoff run
 signoff/mirror_array.toml``) gave a largest absolute DNL of 0.16 to 0.32 LSB over its eight
@@ -136,8 +137,8 @@ gives 0.002 LSB at tt and 0.017 LSB at ss and ff, with threshold 15 at 29.00, 28
 29.14 uA (``signoff sim signoff/mirror_array.toml array --samples 0`` at the three
 corners). The whole-circuit ramp with the extracted array (``signoff sim
 signoff/rhiqcol.toml ramp --corner tt_025C_1v80 --samples 0``) converted all 170 inputs
-with no code error and no missing code, with a DNL of 0.10 LSB and threshold 1 at 1.41 uA,
-the largest threshold error at 0.20 LSB.
+with no code error and no missing code, with a DNL of 0.10 LSB and threshold 1 at 1.21 uA,
+the largest threshold error at 0.17 LSB.
 
 - Guard rings with metal on two adjacent sides failed Magic's own DRC at the corners
   (mcon.2, mcon.1) in a single generated device. The rings now carry metal on the top and
@@ -148,6 +149,13 @@ the largest threshold error at 0.20 LSB.
   apart.
 - The PMOS cascodes differ in width, and their wells left notches that broke nwell.2a.
   That row keeps 1.8 um between rings, and each group keeps 2.4 um from the next.
+- In the first drawing every spine stood right of the widest grid, so each comparator
+  input ran about 130 um of track in each cascode channel, and the inputs' spines were
+  neighbours. The inputs came out at 60 to 70 fF, about 12 fF of it to the neighbouring
+  inputs. In the whole-circuit ramp at tt threshold 1 moved from 0.60 uA (schematic, no
+  wire loads) to 1.41 uA, and threshold 15 from 29.09 to 28.89 uA. The inputs' spines now
+  stand just right of the cascode rows, two pitches apart, which brought the inputs to 37
+  to 41 fF and threshold 1 back to 1.21 uA.
 - The array bench first swept the column in 0.25 uA steps and took over 10 minutes a
   sample, because ngspice under signoff fell back on gmin stepping at every point. It
   now takes 2 uA steps, which gave the same thresholds within 0.001 uA.
@@ -162,14 +170,14 @@ Net          Estimate (fF)  Extracted (fF)  To the rails (fF)
 gn           300            125             104
 vbt          150            791             547
 ibm          150            152             99
-in1 to in15  20             60 to 70        9 to 22
+in1 to in15  20             37 to 41        6 to 15
 fs0 to fs4   none           33 to 134       10 to 34
 ===========  =============  ==============  =================
 
 vbt is the threshold master's gate line, which runs over all eight rows of the threshold
 grid. The gates of its 254 units (6 um2 each) still load it far more than the wiring. The
-comparator inputs carry about 50 fF more than the estimate. About 12 fF of it couples to
-the neighbouring inputs, because their tracks run side by side in the cascode channels.
+comparator inputs carry about 20 fF more than the estimate, of which about 7 fF couples to
+the other inputs where their tracks cross the inputs' spines.
 
 Benches
 -------

@@ -310,13 +310,32 @@ for {set k 1} {$k <= $comparators} {incr k} {
 set y [block $y pfet $unit_w $unit_l vdda vbt $drains [centroid 8 32 $legs]]
 
 # SPINES
-set right 0
-foreach item [concat $stubs $taps] {set right [expr {max($right, [lindex $item 1])}]}
+# The comparator inputs get their own spines, two pitches apart, just right of the cascode
+# rows that they join. Their tracks stay short and each input couples little to the next.
 set spines {}
+set inputs [lsearch -all -inline -glob -index 0 $stubs {in[0-9]*}]
+set ys [lmap item $inputs {lindex $item 2}]
+set low [tcl::mathfunc::min {*}$ys]
+set high [tcl::mathfunc::max {*}$ys]
+set near 0
+foreach item $stubs {
+    lassign $item net x y
+    if {$y >= $low && $y <= $high} {set near [expr {max($near, $x)}]}
+}
+foreach item $inputs {
+    set net [lindex $item 0]
+    if {![dict exists $spines $net]} {
+        dict set spines $net [expr {$near + 2 * $spine_pitch * ([dict size $spines] + 1)}]
+    }
+}
+
+set right [expr {$near + 2 * $spine_pitch * [dict size $spines]}]
+foreach item [concat $stubs $taps] {set right [expr {max($right, [lindex $item 1])}]}
+set first [dict size $spines]
 foreach item [concat $taps $stubs] {
     set net [lindex $item 0]
     if {![dict exists $spines $net]} {
-        dict set spines $net [expr {$right + 2 * $spine_pitch + [dict size $spines] * $spine_pitch}]
+        dict set spines $net [expr {$right + $spine_pitch * (2 + [dict size $spines] - $first)}]
     }
 }
 set reach [dict map {net x} $spines {list}]
