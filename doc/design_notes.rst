@@ -118,7 +118,7 @@ Mirror array layout
 -------------------
 
 The array is drawn by layout/mirror_array.tcl (``make layout``) from the kit's Magic device
-generators, one guarded device per unit, and is placed in five groups from the bottom up:
+generators, one guarded device per unit, and is placed in six groups from the bottom up:
 the trim switches, the trim feed grid, the NMOS copies with their cascodes, the PMOS
 cascodes, the bias legs and the threshold grid. Every grid is common centroid. Its cells
 are paired through the grid's centre, the pairs are dealt out so that each leg spreads
@@ -140,6 +140,14 @@ signoff/rhiqcol.toml ramp --corner tt_025C_1v80 --samples 0``) converted all 170
 with no code error and no missing code, with a DNL of 0.10 LSB and threshold 1 at 1.21 uA,
 the largest threshold error at 0.17 LSB.
 
+The decision bench at ss_n40C_1v71 is slower with the extracted array. Comparators 8 and 15
+take 8.43 and 7.73 ns (7.03 and 7.23 ns on the schematic without wire loads), and
+comparator 1 no longer toggles with 1 uA either side of its ideal threshold, so the row
+gives no figure. Every comparator input now carries 37 to 41 fF of wiring, which is the
+likely cause, since the latch weighs its own mismatch against the charge on its input
+(rhiqcol architecture, Comparator). We have not checked this with a run. The row was open
+before the layout too.
+
 - Guard rings with metal on two adjacent sides failed Magic's own DRC at the corners
   (mcon.2, mcon.1) in a single generated device. The rings now carry metal on the top and
   bottom only, and sources on the ring's net are tied to the top side.
@@ -152,10 +160,10 @@ the largest threshold error at 0.17 LSB.
 - In the first drawing every spine stood right of the widest grid, so each comparator
   input ran about 130 um of track in each cascode channel, and the inputs' spines were
   neighbours. The inputs came out at 60 to 70 fF, about 12 fF of it to the neighbouring
-  inputs. In the whole-circuit ramp at tt threshold 1 moved from 0.60 uA (schematic, no
-  wire loads) to 1.41 uA, and threshold 15 from 29.09 to 28.89 uA. The inputs' spines now
-  stand just right of the cascode rows, two pitches apart, which brought the inputs to 37
-  to 41 fF and threshold 1 back to 1.21 uA.
+  inputs. In the whole-circuit ramp at tt, whose steps are 0.2 uA, threshold 1 moved from
+  0.60 uA (schematic, no wire loads) to 1.41 uA, and threshold 15 from 29.09 to 28.89 uA.
+  The inputs' spines now stand just right of the cascode rows, two pitches apart, which
+  brought the inputs to 37 to 41 fF and threshold 1 back to 1.21 uA.
 - The array bench first swept the column in 0.25 uA steps and took over 10 minutes a
   sample, because ngspice under signoff fell back on gmin stepping at every point. It
   now takes 2 uA steps, which gave the same thresholds within 0.001 uA.
@@ -168,8 +176,8 @@ signoff/mirror_array.toml`` (parasitics "c"):
 Net          Estimate (fF)  Extracted (fF)  To the rails (fF)
 ===========  =============  ==============  =================
 gn           300            125             104
-vbt          150            791             547
-ibm          150            152             99
+vbt          150            790             547
+ibm          150            153             99
 in1 to in15  20             37 to 41        6 to 15
 fs0 to fs4   none           33 to 134       10 to 34
 ===========  =============  ==============  =================
@@ -177,7 +185,7 @@ fs0 to fs4   none           33 to 134       10 to 34
 vbt is the threshold master's gate line, which runs over all eight rows of the threshold
 grid. The gates of its 254 units (6 um2 each) still load it far more than the wiring. The
 comparator inputs carry about 20 fF more than the estimate, of which about 7 fF couples to
-the other inputs where their tracks cross the inputs' spines.
+the other inputs.
 
 Benches
 -------
