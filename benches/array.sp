@@ -1,6 +1,6 @@
 rhiqcol array: the fifteen thresholds that the mirror array alone sets, DC sweep of the column
 * Each comparator input in[k] is held at 0.9 V, the comparators' reset level, so the current
-* in its source is copy k's current less leg k's. Threshold k is the column current where
+* in its source is leg k's current less copy k's. Threshold k is the column current where
 * that current changes sign. The bias lines, gn, d and x come from the real input path,
 * reference and test DAC (DAC off, trim 16), each fed as at the top level.
 
