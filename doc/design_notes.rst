@@ -138,7 +138,11 @@ gives 0.002 LSB at tt and 0.017 LSB at ss and ff, with threshold 15 at 29.00, 28
 corners). The whole-circuit ramp with the extracted array (``signoff sim
 signoff/rhiqcol.toml ramp --corner tt_025C_1v80 --samples 0``) converted all 170 inputs
 with no code error and no missing code, with a DNL of 0.10 LSB and threshold 1 at 1.21 uA,
-the largest threshold error at 0.17 LSB.
+the largest threshold error at 0.17 LSB. At ff_105C_1v89 the ramp also had no error (DNL
+0.10 LSB), but at ss_n40C_1v71 it had 6 code errors, with a DNL of 0.30 LSB and threshold
+15 at 29.49 uA. The schematic of the same circuit without the array's wire loads had 3
+errors there (DNL 0.40 LSB), so conversion_ramp is open at ss with or without the layout.
+The CI run's 0 errors at ss were on an earlier input path.
 
 The decision bench at ss_n40C_1v71 is slower with the extracted array. Comparators 8 and 15
 take 8.43 and 7.73 ns (7.03 and 7.23 ns on the schematic without wire loads), and

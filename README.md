@@ -46,6 +46,7 @@ Open rows and their best figures are listed in signoff/pending.
 | conversion_typical | 0 code errors | 0 of 170, no missing code | ramp, tt_025C_1v80 |
 | DNL, nominal devices (no row) | | 0.10 LSB; largest threshold error 0.10 LSB | ramp, tt_025C_1v80 |
 | conversion_typical, extracted array | 0 code errors | 0 of 170, no missing code, DNL 0.10 LSB, largest threshold error 0.17 LSB (threshold 1 at 1.21 uA) | ramp, tt_025C_1v80 |
+| conversion_ramp, extracted array | 0 code errors | 6 of 170 at ss (DNL 0.30 LSB, threshold error 0.31 LSB): **not met at ss**; 0 at ff (DNL 0.10 LSB). The schematic without wire loads gives 3 at ss | ramp, ss_n40C_1v71 and ff_105C_1v89 |
 | array_dnl, extracted array | 0.5 LSB in each of 8 mismatch samples | 0.16 to 0.32 LSB | array, tt, samples 1 to 8 (`signoff run signoff/mirror_array.toml`) |
 | dnl_mismatch | 0.5 LSB in each of 8 mismatch samples | 0.70 to 1.11 LSB: **not met** | ramp, tt, samples 1 to 8, CI run (`signoff run`) |
 | conversion_ramp | 0 code errors | 0 of 170 at ss and ff, DNL 0.10 LSB, threshold error up to 0.20 LSB | ramp, ss_n40C_1v71 and ff_105C_1v89, CI run |
