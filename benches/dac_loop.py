@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Phase margin of the test DAC master's loop, which holds the master's drain at xref.
 
-The loop is internal to test_dac, so the bench opens it in a copy of the leaf that signoff
-hands over ($SIGNOFF_NETLIST, every other cell in it unchanged): the cascode's gate is taken off the OTA's output and the
-break's sources go between them. The rest of the top level is as built.
+The loop is internal to test_dac, so the bench opens it in a copy of spice/test_dac.sp: the
+cascode's gate is taken off the OTA's output and the break's sources go between them. The
+bench's cell is mirror_array, so that the drawn array comes extracted from signoff
+($SIGNOFF_NETLIST); the other leaves come from spice/.
 """
 import os
 import re
@@ -69,6 +70,7 @@ def deck(env, folder, test, code):
     probe = "xq.xdac"
     return f"""rhiqcol dac_loop: test DAC master loop, test {test}, code {code}
 .include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
 .include {folder / 'test_dac_open.spice'}
 .include {folder / 'other_leaves.spice'}
 .include {folder / 'rhiqcol_top.spice'}
@@ -185,8 +187,13 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         netlist = Path(env["SIGNOFF_NETLIST"])
-        (folder / "test_dac_open.spice").write_text(opened_test_dac(netlist.read_text()))
-        (folder / "other_leaves.spice").write_text(leaf_netlist.other_leaves(netlist, ROOT))
+        if "test_dac" in leaf_netlist.defined_cells(netlist.read_text()):
+            raise BenchError(f"{netlist} holds test_dac; the bench opens spice/test_dac.sp and takes only the others from signoff")
+        leaf = ROOT / "spice" / "test_dac.sp"
+        (folder / "test_dac_open.spice").write_text(opened_test_dac(leaf.read_text()))
+        others = [line for line in leaf_netlist.other_leaves(netlist, ROOT).splitlines()
+                  if not line.endswith(f"/{leaf.name}")]
+        (folder / "other_leaves.spice").write_text("\n".join(others) + "\n")
         (folder / "rhiqcol_top.spice").write_text(top_cell((ROOT / "spice" / "rhiqcol.sp").read_text()))
         for test, code in CASES:
             figures = run_case(folder, f"dac_loop_test{test}_code{code}", deck(env, folder, test, code))

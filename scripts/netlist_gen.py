@@ -55,12 +55,6 @@ def mirror_array():
                        note=f"{2 ** bit} iref units, {2 ** bit * 0.25:g} uA"))
     out.append("")
 
-    out.append("* ESTIMATED WIRE LOADS, leave once drawn")
-    out.append("Cwgn gn vss 300f")
-    out.append("Cwvbt vbt vss 150f")
-    out.append("Cwibm ibm vss 150f")
-    for k in COMPARATORS:
-        out.append(f"Cwin{k} in{k} vss 20f")
     out.append(".ends mirror_array")
     return "\n".join(out) + "\n"
 
