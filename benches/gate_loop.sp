@@ -1,6 +1,7 @@
-rhiqcol gate_loop: phase margin of the active diode that drives the gate line gn, mid-scale column
+rhiqcol gate_loop: phase margin of the active diode that drives the gate line gn, column at 0 and 40 uA
 * The leaves are wired as in the top level, with gn opened between rgc_input (loop_out)
-* and mirror_array (loop_in). The comparators are held in reset.
+* and mirror_array (loop_in). The comparators are held in reset. The loop is run at the
+* lowest and the highest master current, and each run prints its own phase margin.
 
 .include ../spice/rhiqcol.sp
 
@@ -8,8 +9,8 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Iref 0 iref 16u
 
-* COLUMN: the pixels source 16 uA into col
-Ipix 0 pix DC 16u
+* COLUMN: the pixels source current into col
+Ipix 0 pix DC 0
 Cpix pix 0 2p
 Rcol pix col 250
 
@@ -34,7 +35,7 @@ Rphib hi phib 1k
 * LEAVES
 Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac ref_bias
 Xdac vdda vddd 0 col x test dac6 dac5 dac4 dac3 dac2 dac1 dac0 iref vbp vcp xref idac test_dac
-Xinput vdda 0 x x d loop_out xref dref iref vbp vcp idac rgc_input
+Xinput vdda 0 x x d loop_out xref dref iref vbp vcp vcn rgc_input
 Xarray vdda 0 x d loop_in vcn vcp iref ibm trim4 trim3 trim2 trim1 trim0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 mirror_array
 Xcmp1 vdda vddd 0 in1 phi phib t1 vcn vcp comparator
 Xcmp2 vdda vddd 0 in2 phi phib t2 vcn vcp comparator
@@ -66,58 +67,66 @@ Ibreak 0 loop_out DC 0 AC 0
 .control
 set num_threads=1
 save v(loop_out) v(loop_in) i(vbreak)
-ac dec 20 1 10g
-alter @vbreak[acmag] = 0
-alter @ibreak[acmag] = 1
-ac dec 20 1 10g
+foreach icol 0 40
+  let ua = $icol
+  alter @ipix[dc] = $&ua * 1e-6
+  alter @vbreak[acmag] = 1
+  alter @ibreak[acmag] = 0
+  ac dec 20 1 10g
+  set vplot = $curplot
+  alter @vbreak[acmag] = 0
+  alter @ibreak[acmag] = 1
+  ac dec 20 1 10g
 
-let tv = -ac1.v(loop_out) / ac1.v(loop_in)
-let ib = -i(vbreak)
-let ti = (1 - ib) / ib
-let tloop = (tv * ti - 1) / (tv + ti + 2)
-let tmag = mag(tloop)
-let tphase = cph(tloop) * 180 / pi
-let dc_gain_db = db(tmag[0])
-let dc_phase = tphase[0]
+  let tv = -{$vplot}.v(loop_out) / {$vplot}.v(loop_in)
+  let ib = -i(vbreak)
+  let ti = (1 - ib) / ib
+  let tloop = (tv * ti - 1) / (tv + ti + 2)
+  let tmag = mag(tloop)
+  let tphase = cph(tloop) * 180 / pi
+  let dc_gain_db = db(tmag[0])
+  let dc_phase = tphase[0]
+  echo "column current $icol uA:"
 
-* PHASE AT THE LOWEST FREQUENCY
-if abs(dc_phase) > 90
-  echo "loop gain phase at the lowest frequency is $&dc_phase deg, not near 0"
-  quit 1
-end
+  * PHASE AT THE LOWEST FREQUENCY
+  if abs(dc_phase) > 90
+    echo "loop gain phase at the lowest frequency is $&dc_phase deg, not near 0"
+    quit 1
+  end
 
-* EXACTLY ONE UNITY CROSSING, FROM ABOVE
-let above = tmag gt 1
-let points = length(above)
-let changes = abs(above[1,points-1] - above[0,points-2])
-let crossings = mean(changes) * length(changes)
-if above[0] = 0
-  echo "loop gain starts below 1"
-  quit 1
-end
-if crossings ne 1
-  echo "loop gain crosses 1 $&crossings times"
-  quit 1
-end
+  * EXACTLY ONE UNITY CROSSING, FROM ABOVE
+  let above = tmag gt 1
+  let points = length(above)
+  let changes = abs(above[1,points-1] - above[0,points-2])
+  let crossings = mean(changes) * length(changes)
+  if above[0] = 0
+    echo "loop gain starts below 1"
+    quit 1
+  end
+  if crossings ne 1
+    echo "loop gain crosses 1 $&crossings times"
+    quit 1
+  end
 
-* A failed meas leaves the value set here, so each one is checked.
-let unity_hz = 0
-let phase_unity = 1e9
-meas ac unity_hz when tmag=1 fall=1
-meas ac phase_unity find tphase at=unity_hz
-if unity_hz <= 0
-  echo "unity crossing not measured"
-  quit 1
-end
-if phase_unity > 1e8
-  echo "phase at the unity crossing not measured"
-  quit 1
-end
+  * A failed meas leaves the value set here, so each one is checked.
+  let unity_hz = 0
+  let phase_unity = 1e9
+  meas ac unity_hz when tmag=1 fall=1
+  meas ac phase_unity find tphase at=unity_hz
+  if unity_hz <= 0
+    echo "unity crossing not measured"
+    quit 1
+  end
+  if phase_unity > 1e8
+    echo "phase at the unity crossing not measured"
+    quit 1
+  end
 
-let pm = 180 + phase_unity
-let ugf_mhz = unity_hz / 1e6
-echo "phase_margin_deg = $&pm"
-echo "unity_gain_mhz = $&ugf_mhz"
-echo "dc_loop_gain_db = $&dc_gain_db"
+  let pm = 180 + phase_unity
+  let ugf_mhz = unity_hz / 1e6
+  echo "phase_margin_deg = $&pm"
+  echo "unity_gain_mhz = $&ugf_mhz"
+  echo "dc_loop_gain_db = $&dc_gain_db"
+end
 .endc
 .end

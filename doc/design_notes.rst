@@ -49,6 +49,32 @@ Auxiliary amplifier
   sink units carried 2% more than the iref diode's at 0.69 V (tt operating point). The
   sink has 63 units; the master then carries 8.02 uA.
 
+- The extra current through M1 moved off the test DAC's gate line (idac), which every DAC
+  code change kicks, onto its own line (ie), and grew from 16 to 32 uA. A PMOS master at
+  the units' own VSD (its cascode at the x reference follower's density, in its own well)
+  feeds 16 units into x. It is fed by 128 iref units, and 128 more sink the current at d,
+  both under a cascode on vcn, so the two ends come from one current at matched drain
+  voltages and d sees one small drain. With the cascode's well at vdda, body effect left
+  the master at 0.28 V VSD against 0.38 V at x (tt operating point); the well now sits at
+  the cascode's source. M1 went from W = 40 to 120 um to stay near weak inversion at
+  72 uA. The input_step bench (schematic) then gave small-step delays of 6.68 ns at 2 uA
+  and 4.33 ns at 30 uA at tt (spread 2.35 ns, budget 0.8 ns), 2.01 ns at ss and 2.57 ns
+  at ff.
+
+Input path settling
+-------------------
+
+- We reran the input_step bench at tt (schematic) on the circuit as it was, to check the
+  causes given for the slow step. The master current overshot to 45.6 uA against
+  40.2 uA, 18 ns after the step, and then crept back with a time constant near 10 ns,
+  which is the pole-zero pair of the damping network under the crossover. x moved 61 mV
+  and came back at about 0.23 mV/ns, so the column's charge returned as a tail of about
+  0.46 uA, close to the whole 0.5 uA band on its own. Both causes hold.
+- The input_step bench now reads every comparator input through its own 0 V source, so
+  settling is judged where the comparators see it. On the circuit of this branch it gave
+  56.6 ns at tt, 61.6 ns at ss and 89.1 ns at ff (budget 20 ns). Down steps at ff are the
+  slowest because x's servo tail still sits above the band there.
+
 Test DAC master
 ---------------
 
@@ -83,6 +109,22 @@ Active diode
   resistor now ends on a 2.5 pF MOS capacitor. The gate loop bench then gave 41 degrees at
   ss, cold, so the resistor was cut to 6.7 kohm (gate_loop bench, 53 to 56 degrees at the
   three corners).
+
+- To take out the pole-zero pair, the damping network became a 6 kohm resistor from d to
+  dref, and the OTA a folded cascode with balanced input drains and a gain near 60 dB, so
+  that its offset drives only about 0.2 uA through the resistor. At tt this gave 18.6 ns
+  up and 33.6 ns down (input_step) and, with the input pair at W/L = 10/0.25 because its
+  gate is most of the load at d, 71.8 and 61.7 degrees at 0 and 40 uA (gate_loop). The
+  operating point had a third stable state, though. With d collapsed, the resistor drags
+  dref down until the OTA's tail starves, and gn stays high. An NMOS follower on dref
+  (gate at vcn, then at xref with W = 4 and 40 um) held dref at 0.33, 0.51 and 0.94 V
+  at tt, so the widest one worked there, but at ss, -40 C it held dref only at 0.57 V,
+  where the input pair is off, and gate_loop found no operating point in normal
+  operation. A 1 uA sink on gn moved the collapsed state (d at 0.46 V) but did not remove
+  it. The folded cascode was taken out again and the old network is back; the gate loop
+  keeps 45.6 to 52.7 degrees at the three corners, at 0 and 40 uA, which meets the locked
+  row but not the 60 degree budget. A termination node that cannot be dragged needs its
+  own strong source at d's level, which we have not built.
 
 Comparator
 ----------

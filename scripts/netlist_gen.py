@@ -152,7 +152,7 @@ def top():
     out += ["", f".subckt rhiqcol vdda vddd vss col iref clk {trim} test {dac} d3 d2 d1 d0", ""]
     out.append("Xbias vdda vss iref vbp vcn vcp xref dref ibm idac ref_bias")
     out.append(f"Xdac vdda vddd vss col x test {dac} iref vbp vcp xref idac test_dac")
-    out.append("Xinput vdda vss x x d gn xref dref iref vbp vcp idac rgc_input")
+    out.append("Xinput vdda vss x x d gn xref dref iref vbp vcp vcn rgc_input")
     out.append(f"Xarray vdda vss x d gn vcn vcp iref ibm {trim} {ins} mirror_array")
     out.append("Xclock vddd vss clk phi phib ck clock_driver")
     for k in COMPARATORS:

@@ -1,19 +1,23 @@
 * xs is the amplifier's sense of x, tied to x at the top level (a Kelvin tap at M1's source);
 * the loop bench opens the regulated-cascode loop there.
-.subckt rgc_input vdda vss x xs d gn xref dref iref vbp vcp idac
+.subckt rgc_input vdda vss x xs d gn xref dref iref vbp vcp vcn
 
 * COMMON-GATE DEVICE, OWN WELL AT X
-XM1 d g1 x x sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short: gate stays above 0.15 V at 40 uA, ss cold
+XM1 d g1 x x sky130_fd_pr__pfet_01v8 W=120 L=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide and short: near weak inversion at 72 uA, so x moves less on a step and the gate stays above 0.15 V at ss, cold
 
 * EXTRA CURRENT THROUGH M1
-* 16 uA more through M1 raises its gm at zero column current from about 0.22 to 0.6 mS, so
-* the 2 pF column settles through M1 alone in about 3.5 ns. The same current leaves d
-* before the master, so no copy or leg carries it; a mismatch between the two sources
-* shifts all fifteen thresholds together (offset), not the steps between them.
-* The source is 32 units of the test DAC's gate line (idac), whose master is held at the
-* units' own source-drain voltage: units on a diode-connected bias (vbp) ran 4% low at x.
-XMix x idac vdda vdda sky130_fd_pr__pfet_01v8 W=1.5 L=2 m=32 mult=32 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 32 DAC units of 0.5 uA
-XMsx d iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 63 units of iref's 0.25 uA: at 0.98 V drain, against the diode's 0.69 V, 64 units sank 16.32 uA (tt op)
+* 32 uA more through M1 raises its gm at zero column current, so the 2 pF column settles
+* through M1 in about 2 ns and x moves less on a full-scale step. The current leaves d
+* again before the master, so no copy or leg carries it. Feed and sink are both cascoded
+* iref units at the same drain voltage, and the PMOS master sits at the units' VSD, so the
+* two ends come from one current and track over process, supply and temperature.
+XMef fe iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 128 iref units, 32 uA into the PMOS master
+XMefc ie vcn fe vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds fe at the sink's drain voltage
+XMem pm ie vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as large as the source it copies to
+XMemc ie vcp pm pm sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 uA per um, as the x reference follower, so pm sits at x's level; own well at pm, as the follower
+XMex x ie vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA units at 0.35 V VSD, as the bias legs
+XMes se iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMef
+XMesc d vcn se vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ d sees this one drain, not 128
 
 * AUXILIARY AMPLIFIER, FOLDED CASCODE
 XMat ta iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 uA tail: slews g1 (about 1 pF) at 15 V/us

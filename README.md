@@ -36,7 +36,9 @@ that circuit (.ci/run on a clean clone, `signoff run signoff/rhiqcol.toml`, verd
 SIGNOFF OPEN) where a line says "CI run". An earlier CI run was stopped once its rows had been
 read, so that the open ones could be listed; the second ran to the end and gave the same
 figures. The CI run's own figures are in its log (build/signoff/rhiqcol/report.json).
-Open rows and their best figures are listed in signoff/pending.
+Open rows and their best figures are listed in signoff/pending. After the input path's
+extra current moved to its own gate line, only power, rgc_stability (tt and ss), the gate
+loop and the input-step rows were rerun; the other figures are from the circuit before it.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -47,9 +49,12 @@ Open rows and their best figures are listed in signoff/pending.
 | conversion_sine | 0 code errors | 7 of 100 at tt (ss 4, ff 8), aperture 6.6 ns at tt: **not met** | sine, three corners, CI run |
 | decision_time | 8 ns | tt 3.29 ns, ff 2.05 ns, ss 12.47 ns (comparator 1): **not met at ss** | decision, three corners, CI run |
 | column_swing | 50 mV | 0.3 mV tt, 4.4 mV ss, 3.4 mV ff | colswing, three corners, CI run |
-| power | 2.5 mW | 1.40 mW | power, tt_025C_1v80 |
+| power | 2.5 mW | 1.49 mW | power, tt_025C_1v80 |
 | rgc_stability | 45 deg | 90, 91, 89 deg | rgc_loop, tt, ss, ff |
-| active_diode_stability | 45 deg | 54, 51, 53 deg | gate_loop, tt, ss, ff |
+| active_diode_stability | 45 deg | 49.3, 49.4, 45.6 deg at 0 uA; 52.7, 47.5, 52.6 deg at 40 uA | gate_loop, tt, ss, ff |
+| input_settling | 20 ns | 56.6, 61.6, 89.1 ns: **not met** | input_step, tt, ss, ff |
+| input_delay_spread | 0.8 ns | 2.35, 2.01, 2.57 ns: **not met** | input_step, tt, ss, ff |
+| gate_loop_margin | 60 deg | 45.6 to 52.7 deg: **not met** | gate_loop, tt, ss, ff |
 | trim_full_scale | 0.75 LSB | 0.05 to 0.15 LSB at the three corners, each at -40, 25 and 105 C | trim, CI run |
 | sine_60msps (stretch) | 0 code errors | 15 of 100, aperture 8.25 ns: not met | sine60, tt_025C_1v80, CI run |
 | sequencer_thresholds | 0.5 LSB | 0.41 LSB (sequencer low by up to 0.8 uA against the ramp), 0 invalid conversions after exit | testmode, tt_025C_1v80 |
