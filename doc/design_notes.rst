@@ -60,6 +60,11 @@ Auxiliary amplifier
   72 uA. The input_step bench (schematic) then gave small-step delays of 6.68 ns at 2 uA
   and 4.33 ns at 30 uA at tt (spread 2.35 ns, budget 0.8 ns), 2.01 ns at ss and 2.57 ns
   at ff.
+- With 32 uA of extra current and M1 at W = 120 um, the headroom bench (schematic, 32 uA
+  on the column) gave M1's gate at 0.221 V at ss, -40 C, 1.71 V (0.168 V before) and
+  x - d at 0.160 V at ss, 105 C, 1.71 V (0.167 V before). Whether M1 is still saturated
+  there was not checked, and doc/headroom.rst was not regenerated, because only these two
+  runs were made.
 
 Input path settling
 -------------------
