@@ -24,8 +24,8 @@ XMxs xref vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 
 XMxf vss vcp xref xref sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, same density as the leg cascodes
 
 * D REFERENCE
-XMds dref vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
-XMdd dref dref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ VGS near 0.95 V
+XMds dref vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA: one unit of the d termination's feed, doubled
+XMdd dref dref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ VGS near 0.95 V; unit of d's termination diode
 
 * DECOUPLING
 XCxr vss xref vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 0.8 pF

@@ -31,19 +31,28 @@ XMn2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=1
 XMn1 g1 n2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink at g1: wide for a low saturation voltage, g1 falls to 0.19 V at ss, cold
 XCg1 vdda g1 vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 17 pF: the loop crosses near 0.5 MHz, far under the input's band, so the input impedance stays that of M1 (resistive) over the signal band
 
-* ACTIVE DIODE: OTA HOLDS D AT DREF, DRIVES THE GATE LINE
+* ACTIVE DIODE: FOLDED-CASCODE OTA HOLDS D AT DREF, DRIVES THE GATE LINE
 XMgt tg iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=480 mult=480 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 120 uA tail: slews the 4 pF gate line at 30 V/us
-XMg1 pg d tg vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input at d
-XMg2 gn dref tg vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMp1 pg pg vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load
-XMp2 gn pg vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMg1 h1 d tg vss sky130_fd_pr__nfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input at d; short, because its gate is most of the load at d
+XMg2 h2 dref tg vss sky130_fd_pr__nfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMg1
+XMh1 h1 vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=70 mult=70 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 140 uA: 80 uA folded with the tail balanced
+XMh2 h2 vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=70 mult=70 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMh1
+XMk1 q1 vcp h1 vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode
+XMk2 gn vcp h2 vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMk1
+XMq1 q1 q1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide: its VGS sits near gn's, so the drains balance, and its pole stays far above the crossover
+XMq2 gn q1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMq1
 * d above the OTA's input range (near x) is a second stable state with the OTA dead. This
 * follower lifts gn whenever d sits a threshold above it, and is off in normal operation.
 XMsu vdda d gn vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow: no leakage into gn at ff, hot
-* The damping resistor ends on a capacitor, not on dref: a DC path took the OTA's offset
-* over 10 kohm out of the master's current and moved every threshold by 0.3 uA.
-XRd d dr vss sky130_fd_pr__res_high_po w=1 l=20 $ 6.7 kohm: at 10 kohm the d pole took the gate loop under 45 deg at ss, cold
-XCd vss dr vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 2.5 pF, zero near 10 MHz, under the loop's 27 to 50 MHz crossover
+
+* TERMINATION OF D
+* d is held low-impedance by a diode of dref's own units, fed by units of dref's own
+* source at the same drain voltage. At d = dref the diode takes exactly its feed, so the
+* master's current keeps no offset from it, and d's impedance stays resistive over the
+* loop's band with no pole-zero pair. The OTA's reference is dref itself, which d never
+* loads, so a collapsed d cannot drag the reference down with it.
+XMtf d vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 uA, units of the dref source
+XMtd d d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 m=12 mult=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ units of the dref diode; L = 2 keeps its gate under 10 fF per unit
 
 * ESTIMATED WIRE LOADS, leave once drawn
 Cw1 x vss 50f
