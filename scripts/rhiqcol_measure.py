@@ -21,6 +21,8 @@ CLOCK_SWING_MIN_V = 0.5  # below this the clock column is treated as dead
 # APERTURE SEARCH
 APERTURE_STEP_NS = 0.05
 APERTURE_STEPS = 200  # 0 to 10 ns
+HOLD_GUARD_NS = 0.5
+HOLD_TOLERANCE_UA = 0.001
 
 
 class MeasureError(Exception):
@@ -154,6 +156,25 @@ def inputs_at(wave, sample_edges, aperture_ns):
     return [interpolate(wave["time"], wave["mon"], edge - aperture) for edge in sample_edges]
 
 
+def held_inputs(wave, sample_edges):
+    """Inputs of a stepped source, which must hold still from HOLD_GUARD_NS before each
+    sampling edge to HOLD_GUARD_NS after it."""
+    guard = HOLD_GUARD_NS * 1e-9
+    times, mon = wave["time"], wave["mon"]
+    inputs = []
+    for n, edge in enumerate(sample_edges):
+        if edge - guard < times[0] or edge + guard > times[-1]:
+            raise MeasureError(f"conversion {n}: the file does not reach around its sampling edge")
+        at = interpolate(times, mon, edge)
+        moved = max(abs(interpolate(times, mon, edge + side * guard) - at) for side in (-1, 1))
+        if moved > HOLD_TOLERANCE_UA:
+            raise MeasureError(
+                f"conversion {n}: input moves by {moved:.4f} uA around its sampling edge "
+                f"at {edge * 1e9:.3f} ns, not held")
+        inputs.append(at)
+    return inputs
+
+
 def conversions(wave, aperture_ns=0.0):
     sample_edges, codes = read_codes(wave)
     return inputs_at(wave, sample_edges, aperture_ns), codes
@@ -274,6 +295,14 @@ def sine_figures(wave, expected, report):
     report("missing_codes", missing_codes(codes))
 
 
+def random_figures(wave, expected, report):
+    sample_edges, codes = read_codes(wave)
+    inputs = held_inputs(wave, sample_edges)
+    check_count(len(inputs), expected)
+    report("conversions", len(inputs))
+    report("code_errors", code_errors(inputs, codes))
+
+
 def emit(name, value):
     text = str(value) if isinstance(value, int) else f"{value:.4f}"
     print(f"{name} = {text}", flush=True)
@@ -281,7 +310,7 @@ def emit(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rhiqcol conversion figures from a wrdata file")
-    parser.add_argument("bench", choices=("ramp", "sine"))
+    parser.add_argument("bench", choices=("ramp", "sine", "random"))
     parser.add_argument("file", nargs="?", help="wrdata file, default $SIGNOFF_DIR/<bench>.txt")
     parser.add_argument("--expect", type=int, required=True, help="number of conversions")
     args = parser.parse_args(argv)
@@ -294,7 +323,7 @@ def main(argv=None):
                 raise MeasureError("no FILE given and SIGNOFF_DIR is not set")
             path = os.path.join(folder, f"{args.bench}.txt")
         wave = parse_file(path)
-        figures = ramp_figures if args.bench == "ramp" else sine_figures
+        figures = {"ramp": ramp_figures, "sine": sine_figures, "random": random_figures}[args.bench]
         figures(wave, args.expect, emit)
     except MeasureError as error:
         print(f"rhiqcol_measure: {args.bench}: {error}", file=sys.stderr)
