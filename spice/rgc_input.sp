@@ -12,12 +12,12 @@ XM1 d g1 x x sky130_fd_pr__pfet_01v8 W=120 L=0.5 ad=34.8 as=34.8 pd=240.58 ps=24
 * iref units at the same drain voltage, and the PMOS master sits at the units' VSD, so the
 * two ends come from one current and track over process, supply and temperature.
 XMef fe iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 128 iref units, 32 uA into the PMOS master
-XMefc ie vcn fe vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds fe at the sink's drain voltage
+XMefc ie vcnq fe vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds fe at the sink's drain voltage
 XMem pm ie vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as large as the source it copies to
-XMemc ie vcp pm pm sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 uA per um, as the x reference follower, so pm sits at x's level; own well at pm, as the follower
+XMemc ie vcpq pm pm sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 uA per um, as the x reference follower, so pm sits at x's level; own well at pm, as the follower
 XMex x ie vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA units at 0.35 V VSD, as the bias legs
 XMes se iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMef
-XMesc d vcn se vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ d sees this one drain, not 128
+XMesc d vcnq se vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ d sees this one drain, not 128
 
 * AUXILIARY AMPLIFIER, FOLDED CASCODE
 XMat ta iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 uA tail: slews g1 (about 1 pF) at 15 V/us
@@ -25,8 +25,8 @@ XMa1 f1 xs ta vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XMa2 f2 xref ta vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMa1
 XMt1 f1 vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 uA, 8 uA folded: the whole tail can slew either way
 XMt2 f2 vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMt1
-XMc1 g1 vcp f1 vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 8 uA
-XMc2 n2 vcp f2 vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMc1
+XMc1 g1 vcpq f1 vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold cascode, 8 uA
+XMc2 n2 vcpq f2 vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMc1
 XMn2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, 8 uA
 XMn1 g1 n2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink at g1: wide for a low saturation voltage, g1 falls to 0.19 V at ss, cold
 XCg1 vdda g1 vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 17 pF: the loop crosses near 0.5 MHz, far under the input's band, so the input impedance stays that of M1 (resistive) over the signal band
@@ -37,8 +37,8 @@ XMg1 h1 d tg vss sky130_fd_pr__nfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=2
 XMg2 h2 dref tg vss sky130_fd_pr__nfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMg1
 XMh1 h1 vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=70 mult=70 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 140 uA: 80 uA folded with the tail balanced
 XMh2 h2 vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=70 mult=70 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMh1
-XMk1 q1 vcp h1 vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode
-XMk2 gn vcp h2 vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMk1
+XMk1 q1 vcpq h1 vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fold cascode
+XMk2 gn vcpq h2 vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMk1
 XMq1 q1 q1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide: its VGS sits near gn's, so the drains balance, and its pole stays far above the crossover
 XMq2 gn q1 vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMq1
 * d above the OTA's input range (near x) is a second stable state with the OTA dead. This
@@ -53,6 +53,15 @@ XMsu vdda d gn vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps
 * loads, so a collapsed d cannot drag the reference down with it.
 XMtf d vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 uA, units of the dref source
 XMtd d d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 m=12 mult=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ units of the dref diode; L = 2 keeps its gate under 10 fF per unit
+
+* QUIET CASCODE GATES
+* The comparators kick vcn and vcp every clock edge. Through the extra-current cascodes
+* those kicks reached d and moved the master's current by 1.5 uA peak to peak, 0.6 uA on
+* average, so the input path takes its cascode gates through its own RC filters.
+XRqn vcn vcnq vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 55 kohm: with 1.6 pF, 90 ns
+XCqn vss vcnq vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 1.6 pF
+XRqp vcp vcpq vss sky130_fd_pr__res_high_po w=0.35 l=60 $ as XRqn
+XCqp vdda vcpq vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS: vcp sits too low to invert an NMOS capacitor
 
 * ESTIMATED WIRE LOADS, leave once drawn
 Cw1 x vss 50f
