@@ -43,6 +43,7 @@ Cd0 d0 0 50f
 
 .control
 set num_threads=1
+save all @m.xq.xarray.xmm.msky130_fd_pr__nfet_01v8[id] @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vdsat]
 foreach icol 0 32
   let ua = $icol
   alter @ipix[dc] = $&ua * 1e-6
@@ -53,6 +54,9 @@ foreach icol 0 32
   meas tran vg1 find v(xq.xinput.g1) at=135.05n
   meas tran vidac find v(xq.xdac.dm) at=135.05n
   meas tran vcol find v(col) at=135.05n
+  meas tran imaster find @m.xq.xarray.xmm.msky130_fd_pr__nfet_01v8[id] at=135.05n
+  meas tran m1_vds find @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vds] at=135.05n
+  meas tran m1_vdsat find @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vdsat] at=135.05n
   let vin = vector(15)
   let k = 1
   while k le 15
@@ -76,6 +80,10 @@ foreach icol 0 32
   echo "dac_units_vsd_v = $&head_unit"
   echo "dac_master_vsd_v = $&head_master"
   echo "col_v = $&vcol"
+  let master_ua = imaster * 1e6
+  let m1_margin = abs(m1_vds) - abs(m1_vdsat)
+  echo "master_ua = $&master_ua"
+  echo "m1_vsd_minus_vdsat_v = $&m1_margin"
   destroy all
 end
 .endc

@@ -17,6 +17,8 @@ FIGURES = [
     ("dac_units_vsd_v", "DAC units VSD (V)", "{:.3f}"),
     ("dac_master_vsd_v", "DAC master VSD (V)", "{:.3f}"),
     ("col_v", "col (V)", "{:.3f}"),
+    ("master_ua", "master (uA)", "{:.3f}"),
+    ("m1_vsd_minus_vdsat_v", "M1 VSD - VDSAT (V)", "{:.3f}"),
 ]
 CURRENTS_UA = (0, 32)
 LINE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
