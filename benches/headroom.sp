@@ -43,7 +43,7 @@ Cd0 d0 0 50f
 
 .control
 set num_threads=1
-save all @m.xq.xarray.xmm.msky130_fd_pr__nfet_01v8[id] @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+save all @m.xq.xarray.xmm.msky130_fd_pr__nfet_01v8[id] @m.xq.xarray.xmb.msky130_fd_pr__pfet_01v8[id] @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vdsat]
 foreach icol 0 32
   let ua = $icol
   alter @ipix[dc] = $&ua * 1e-6
@@ -55,6 +55,7 @@ foreach icol 0 32
   meas tran vidac find v(xq.xdac.dm) at=135.05n
   meas tran vcol find v(col) at=135.05n
   meas tran imaster find @m.xq.xarray.xmm.msky130_fd_pr__nfet_01v8[id] at=135.05n
+  meas tran ibias find @m.xq.xarray.xmb.msky130_fd_pr__pfet_01v8[id] at=135.05n
   meas tran m1_vds find @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vds] at=135.05n
   meas tran m1_vdsat find @m.xq.xinput.xm1.msky130_fd_pr__pfet_01v8[vdsat] at=135.05n
   let vin = vector(15)
@@ -83,6 +84,8 @@ foreach icol 0 32
   let master_ua = imaster * 1e6
   let m1_margin = abs(m1_vds) - abs(m1_vdsat)
   echo "master_ua = $&master_ua"
+  let offset_ua = (imaster - abs(ibias)) * 1e6 - $icol
+  echo "master_offset_ua = $&offset_ua"
   echo "m1_vsd_minus_vdsat_v = $&m1_margin"
   destroy all
 end

@@ -47,6 +47,30 @@ ff_-40C_1.71V  0           288           0.278        0.491      0.931  0.684   
                32          297           0.216        0.480      0.933  0.460             0.620              0.297              0.301               1.421
 =============  ==========  ============  ===========  =========  =====  ================  =================  =================  ==================  =======
 
+With d terminated by a diode
+----------------------------
+
+Taken again after the active diode became a folded cascode with d terminated by a diode
+of dref's own units, and after the input path got its own filtered cascode gates (design
+notes: Active diode). Three columns were added: the master's drain current, the master's
+current less the bias master's (I_B) and the column current, and M1's VSD less its
+saturation voltage, all read at the same instant as the levels.
+
+=============  ==========  ============  ===========  =========  =====  ================  =================  =================  ==================  =======  ===========  =========================  ==================
+Condition      I_col (uA)  VDD - x (mV)  M1 gate (V)  x - d (V)  d (V)  in[k] lowest (V)  in[k] highest (V)  DAC units VSD (V)  DAC master VSD (V)  col (V)  master (uA)  master - I_B - I_col (uA)  M1 VSD - VDSAT (V)
+=============  ==========  ============  ===========  =========  =====  ================  =================  =================  ==================  =======  ===========  =========================  ==================
+tt_25C_1.80V   0           378           0.413        0.442      0.980  0.752             0.991              0.378              0.377               1.422    8.111        -0.073                     0.358
+               32          383           0.370        0.435      0.982  0.595             0.728              0.383              0.386               1.425    39.819       -0.151                     0.331
+ss_-40C_1.71V  0           307           0.258        0.392      1.011  0.713             1.040              0.307              0.311               1.403    7.978        -0.187                     0.319
+               32          312           0.221        0.385      1.013  0.427             0.585              0.312              0.315               1.408    39.577       -0.249                     0.294
+ff_105C_1.89V  0           444           0.603        0.505      0.941  0.845             0.967              0.444              0.438               1.446    8.279        0.027                      0.408
+               32          449           0.553        0.499      0.942  0.737             0.832              0.449              0.451               1.448    40.137       0.047                      0.381
+ss_105C_1.71V  0           497           0.330        0.153      1.060  0.769             1.086              0.497              0.486               1.213    7.963        -0.114                     0.053
+               32          503           0.278        0.146      1.061  0.590             0.734              0.503              0.502               1.220    39.801       -0.193                     0.024
+ff_-40C_1.71V  0           292           0.304        0.496      0.921  0.676             0.953              0.292              0.298               1.418    8.192        -0.066                     0.425
+               32          297           0.268        0.490      0.922  0.457             0.610              0.297              0.300               1.420    39.906       0.062                      0.402
+=============  ==========  ============  ===========  =========  =====  ================  =================  =================  ==================  =======  ===========  =========================  ==================
+
 Columns: VDD - x is the regulated column-side node's distance from the supply (the test DAC
 units' VSD is the same figure); M1 gate is the common-gate device's gate; x - d is M1's
 VSD; in[k] lowest and highest span the fifteen comparator inputs at the end of reset; the
@@ -54,6 +78,17 @@ DAC master's VSD is held by its OTA at xref and should match the units'.
 
 Reading
 -------
+
+In the third table the master less I_B and the column current reads -0.187 to +0.027 uA at
+zero input over the corners and crossings, so the offset common to all fifteen
+thresholds moves by 0.21 uA (0.107 LSB) against a budget of 0.1 LSB. The bias master's
+own current, read at the same instant, differs by 0.21 uA between 0 and 32 uA on the
+column at tt, which its DC current does not, so these readings still carry part of the
+clock's kicks. The same quantity from a DC operating point with the latches held in reset
+moves by 0.11 uA (0.158, 0.116 and 0.225 uA at tt, ss and ff, gate_loop deck,
+scratch run). M1 is still saturated at the ss, 105 C, 1.71 V crossing with 32 uA, but by
+24 mV only: d sits at 1.061 V there, 17 mV higher than with the old dref diode. M1's gate
+stays at 0.221 V or more at ss, -40 C, 1.71 V.
 
 The figures below are from the first table; the second differs as follows. x now moves by
 at most 9 mV between 0 and 32 uA, since the slow loop still holds it at DC. M1's gate

@@ -18,6 +18,7 @@ FIGURES = [
     ("dac_master_vsd_v", "DAC master VSD (V)", "{:.3f}"),
     ("col_v", "col (V)", "{:.3f}"),
     ("master_ua", "master (uA)", "{:.3f}"),
+    ("master_offset_ua", "master - I_B - I_col (uA)", "{:.3f}"),
     ("m1_vsd_minus_vdsat_v", "M1 VSD - VDSAT (V)", "{:.3f}"),
 ]
 CURRENTS_UA = (0, 32)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "headroom_table.py"
 NAMES = ["vdd_minus_x_mv", "m1_gate_v", "x_minus_d_v", "d_v", "in_min_v", "in_max_v",
-         "dac_units_vsd_v", "dac_master_vsd_v", "col_v", "master_ua", "m1_vsd_minus_vdsat_v"]
+         "dac_units_vsd_v", "dac_master_vsd_v", "col_v", "master_ua", "master_offset_ua",
+         "m1_vsd_minus_vdsat_v"]
 
 
 def log_text(first, second, skip=None):
@@ -31,8 +32,8 @@ class HeadroomTable(unittest.TestCase):
         rows = [line.split() for line in done.stdout.splitlines() if line[:1] not in ("=", "C")]
         self.assertEqual(rows[0][:3], ["tt", "0", "100"])      # 0 uA first, VDD - x first
         self.assertEqual(rows[1][:2], ["32", "300"])
-        self.assertEqual(rows[1][-3], "308.000")              # col
-        self.assertEqual(rows[1][-1], "310.000")              # M1's margin last
+        self.assertEqual(rows[1][-4], "308.000")              # col
+        self.assertEqual(rows[1][-1], "311.000")              # M1's margin last
 
     def test_missing_figure_fails(self):
         done = self.run_table(log_text(100, 300, skip="d_v"))
