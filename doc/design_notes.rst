@@ -16,6 +16,9 @@ Reference levels
   and the copies' cascode sources to about 0.48 V.
 - dref, the active diode's target for d, came out at 0.85 V against 0.95 V. The diode
   was lengthened from L = 2 um to 4 um, giving dref 0.98 V.
+- When d's termination became units of dref's own diode, the diode went back to
+  L = 2 um to keep the units' gate capacitance small, and its current went from 2 to
+  4 uA to hold the same level (dref 0.98 V at tt, 1.01 V at ss, -40 C, 1.71 V).
 
 Auxiliary amplifier
 -------------------
@@ -135,6 +138,49 @@ Active diode
   keeps 45.6 to 52.7 degrees at the three corners, at 0 and 40 uA, which meets the locked
   row but not the 60 degree budget. A termination node that cannot be dragged needs its
   own strong source at d's level, which we have not built.
+
+- The folded cascode came back, and the resistor now ends on its own node instead of dref:
+  a diode of 20 units of dref's own diode, fed by 20 units of dref's own source at the
+  same drain voltage, so that no DC current flows in the resistor at d = dref. With 2 kohm
+  (w = 1, l = 6 um) the gate loop gave 57.2 and 43.1 degrees at 0 and 40 uA (gate_loop,
+  tt, schematic), under the locked 45 degrees, and the input_step bench gave 27.1 ns and a
+  delay spread of 2.51 ns. The diode's own gate (34 um2 at L = 4 um) set a pole near
+  120 MHz behind the resistor, and the d pole fell near the crossover.
+- Scratch variants of the gate_loop run at tt (0 / 40 uA, degrees): mirror diode and
+  output at W/L = 24/1, 58.6 / 45.3; resistor at 4 kohm, 52.1 / 37.9; termination units at
+  L = 2 um (dref's diode too, at 4 uA per unit, so d keeps its level), 61.6 / 49.3;
+  resistor at about 1 kohm, 65.2 / 53.8; about 0.5 kohm, 68.3 / 57.7; no resistor, the
+  diode of 10 units at d itself, 70.3 / 60.2; 14 units, 77.1 / 69.5. Every step that
+  lowered d's impedance bought phase and cost crossover.
+- The circuit kept has no resistor. d is held by 12 diode units of dref's own geometry
+  (W/L = 0.42/2, 4 uA each), fed by 24 units of dref's source, and the OTA's reference is
+  dref itself, which nothing at d loads. A collapsed d can then no longer take the
+  reference down with it, and the third stable state is gone: the startup bench finds
+  every level of the input path in place at the three corners (input_startup, 0 wrong
+  levels, schematic). The gate loop keeps 66.3 and 75.0 degrees at tt, 64.8 and 74.9 at
+  ss and 69.4 and 76.1 at ff (40 and 0 uA), with crossovers of 13 to 32 MHz.
+- The first headroom run of this circuit read the master at 9.09 uA at zero input against
+  8.06 uA before. A transient of two clock periods showed the master's current swinging
+  from 7.75 to 9.26 uA within each period, and d dipping 15 mV while the latches were
+  active. The comparators kick vcn and vcp at every clock edge, and the cascodes of the
+  extra current through M1 (the sink at d and the PMOS master's feed) passed those kicks
+  to d, where the fast loop now follows them. The input path now takes its cascode gates
+  through its own RC filters (55 kohm and 1.6 pF each), and the same transient gives 8.17
+  to 8.40 uA.
+- The full-scale step is now limited by the loop itself, not by a pole-zero pair. At tt
+  an up step slews gn at about 14 mV/ns (the OTA's 120 uA tail on the gate line) and
+  lands in about 25 ns with a 0.5 uA undershoot, and a down step ends on the loop's time
+  constant at low master current (about 6 ns). Tripling M1's gate capacitor to slow the
+  auxiliary loop's tail changed neither (33.1 ns, scratch input_step run at tt).
+- The loop cannot reach the 20 ns and 0.8 ns budgets with this master. Its crossover
+  follows the master's gm, which changes about 1.9 times from 8 to 40 uA, and the phase
+  that is left at the higher crossover comes mostly from the master itself (W/L = 10/4 at
+  8 uA has gm of about 98 uS against about 230 fF of gate, a transit frequency near
+  70 MHz) and from the pole at d. Keeping 60 degrees at 40 uA holds the crossover near
+  28 MHz there, so it is near 15 MHz at zero input, and the small-step delay runs from
+  10.6 ns at 2 uA to 6.7 ns at 30 uA (tt). A spread of 0.8 ns would need a crossover above
+  about 100 MHz at the lowest current. More OTA current raises the slew rate but not the
+  crossover limit, and would take the power over its 2.0 mW budget.
 
 Comparator
 ----------

@@ -83,8 +83,8 @@ In the third table the master less I_B and the column current reads -0.187 to +0
 zero input over the corners and crossings, so the offset common to all fifteen
 thresholds moves by 0.21 uA (0.107 LSB) against a budget of 0.1 LSB. The bias master's
 own current, read at the same instant, differs by 0.21 uA between 0 and 32 uA on the
-column at tt, which its DC current does not, so these readings still carry part of the
-clock's kicks. The same quantity from a DC operating point with the latches held in reset
+column at tt, although it is a diode fed from iref units, so these readings probably
+still carry part of the clock's kicks. The same quantity from a DC operating point with the latches held in reset
 moves by 0.11 uA (0.158, 0.116 and 0.225 uA at tt, ss and ff, gate_loop deck,
 scratch run). M1 is still saturated at the ss, 105 C, 1.71 V crossing with 32 uA, but by
 24 mV only: d sits at 1.061 V there, 17 mV higher than with the old dref diode. M1's gate
