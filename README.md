@@ -36,25 +36,29 @@ that circuit (.ci/run on a clean clone, `signoff run signoff/rhiqcol.toml`, verd
 SIGNOFF OPEN) where a line says "CI run". An earlier CI run was stopped once its rows had been
 read, so that the open ones could be listed; the second ran to the end and gave the same
 figures. The CI run's own figures are in its log (build/signoff/rhiqcol/report.json).
-Open rows and their best figures are listed in signoff/pending. After the input path's
-extra current moved to its own gate line, only power, rgc_stability (tt and ss), the gate
-loop and the input-step rows were rerun; the other figures are from the circuit before it.
+Open rows and their best figures are listed in signoff/pending. After the active diode
+became a folded cascode with d terminated by a diode of dref's own units, the ramp, sine,
+random, decision (ss only), power, gate loop, input-step, startup and headroom benches
+were rerun, and the test-mode bench at tt; trim, colswing, rgc_loop, dac_loop, sine60 and
+the mismatch ramp were not, and their figures are from the circuit before it.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | conversion_typical | 0 code errors | 0 of 170, no missing code | ramp, tt_025C_1v80 |
-| DNL, nominal devices (no row) | | 0.10 LSB; largest threshold error 0.10 LSB | ramp, tt_025C_1v80 |
+| DNL, nominal devices (no row) | | 0.10 LSB; largest threshold error 0.20 LSB | ramp, tt_025C_1v80 |
 | dnl_mismatch | 0.5 LSB in each of 8 mismatch samples | 0.70 to 1.11 LSB: **not met** | ramp, tt, samples 1 to 8, CI run (`signoff run`) |
-| conversion_ramp | 0 code errors | 0 of 170 at ss and ff, DNL 0.10 LSB, threshold error up to 0.20 LSB | ramp, ss_n40C_1v71 and ff_105C_1v89, CI run |
-| conversion_sine | 0 code errors | 7 of 100 at tt (ss 4, ff 8), aperture 6.6 ns at tt: **not met** | sine, three corners, CI run |
-| decision_time | 8 ns | tt 3.29 ns, ff 2.05 ns, ss 12.47 ns (comparator 1): **not met at ss** | decision, three corners, CI run |
+| conversion_ramp | 0 code errors | 2 of 170 at ss (DNL 0.30 LSB, threshold error 0.30 LSB): **not met at ss**; 0 at ff (DNL 0.10 LSB, threshold error 0.20 LSB) | ramp, ss_n40C_1v71 and ff_105C_1v89 |
+| conversion_sine | 0 code errors | 10 of 100 at tt, 11 at ss, 22 at ff, aperture 9.9 ns (the fit's limit is 10 ns): **not met** | sine, three corners |
+| decision_time | 8 ns | ss: comparator 1 no decision, comparator 8 9.02 and 10.61 ns, comparator 15 7.87 and 7.99 ns: **not met**; tt 3.29 ns, ff 2.05 ns from the earlier CI run | decision, ss_n40C_1v71 |
 | column_swing | 50 mV | 0.3 mV tt, 4.4 mV ss, 3.4 mV ff | colswing, three corners, CI run |
-| power | 2.5 mW | 1.49 mW | power, tt_025C_1v80 |
-| rgc_stability | 45 deg | 90, 91, 89 deg | rgc_loop, tt, ss, ff |
-| active_diode_stability | 45 deg | 49.3, 49.4, 45.6 deg at 0 uA; 52.7, 47.5, 52.6 deg at 40 uA | gate_loop, tt, ss, ff |
-| input_settling | 20 ns | 56.6, 61.6, 89.1 ns: **not met** | input_step, tt, ss, ff |
-| input_delay_spread | 0.8 ns | 2.35, 2.01, 2.57 ns: **not met** | input_step, tt, ss, ff |
-| gate_loop_margin | 60 deg | 45.6 to 52.7 deg: **not met** | gate_loop, tt, ss, ff |
+| power | 2.5 mW | 1.84 mW | power, tt_025C_1v80 |
+| rgc_stability | 45 deg | 90, 91, 89 deg (circuit before the diode termination) | rgc_loop, tt, ss, ff |
+| active_diode_stability | 45 deg | 75.0, 74.9, 76.1 deg at 0 uA; 66.3, 64.8, 69.4 deg at 40 uA | gate_loop, tt, ss, ff |
+| input_settling | 20 ns | 32.1, 32.1, 37.6 ns: **not met** | input_step, tt, ss, ff |
+| input_delay_spread | 0.8 ns | 3.86, 3.78, 4.00 ns: **not met** | input_step, tt, ss, ff |
+| gate_loop_margin | 60 deg | 64.8 to 76.1 deg | gate_loop, tt, ss, ff |
+| conversion_random | 0 code errors | 5 of 100 at tt, 13 at ss, 16 at ff: **not met** | random, tt, ss, ff |
+| input_startup | 0 levels off | 0 at tt, ss and ff | startup, tt, ss, ff |
 | trim_full_scale | 0.75 LSB | 0.05 to 0.15 LSB at the three corners, each at -40, 25 and 105 C | trim, CI run |
 | sine_60msps (stretch) | 0 code errors | 15 of 100, aperture 8.25 ns: not met | sine60, tt_025C_1v80, CI run |
 | sequencer_thresholds | 0.5 LSB | 0.41 LSB (sequencer low by up to 0.8 uA against the ramp), 0 invalid conversions after exit | testmode, tt_025C_1v80 |
