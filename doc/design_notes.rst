@@ -83,6 +83,17 @@ Input path settling
   56.6 ns at tt, 61.6 ns at ss and 89.1 ns at ff (budget 20 ns). Down steps at ff are the
   slowest because x's servo tail still sits above the band there.
 
+- With the diode-terminated gate loop the whole-circuit runs gave (schematic): ramp 0
+  code errors at tt and ff and 2 at ss; sine 10, 11 and 22 errors at tt, ss and ff with
+  the aperture fit at its 9.9 ns limit; random 5, 13 and 16 errors. The random bench's
+  errors at tt all follow steps of 18 uA or more and lean towards the previous value, so
+  they are the 20 ns settling budget missed, not an offset.
+- In the decision bench at ss comparator 1 never toggled. The column moves between 0 and
+  2 uA at the falling clock edge, 12.5 ns before the sampling edge, and at the lowest
+  master current the gate line lags it by about as much: gn at the sampling edges sat
+  within 1.6 mV of the middle of its 15 mV swing (scratch run of the decision deck, ss),
+  so the copy was near its 1 uA threshold at every decision.
+
 Test DAC master
 ---------------
 
