@@ -111,6 +111,13 @@ Test DAC master
   on the OTA's output did not set the dominant pole alone. At 0.6 pF (W = L = 8) the same
   bench gives 75, 71 and 82 degrees at 23, 35 and 12 MHz.
 
+- The test-mode bench at tt had read thresholds up to 0.8 uA below the ramp's (0.41 LSB,
+  first circuit). After the extra current moved off the DAC's gate line and the input
+  path got its own filtered cascode gates, the same bench gives 0.17 LSB, with all
+  fifteen sequencer thresholds 0.25 uA under the ideal ones and 0 invalid conversions
+  after exit. The bench was not run between those two changes, so we cannot say which
+  of them removed the low reading.
+
 Active diode
 ------------
 

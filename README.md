@@ -39,7 +39,7 @@ figures. The CI run's own figures are in its log (build/signoff/rhiqcol/report.j
 Open rows and their best figures are listed in signoff/pending. After the active diode
 became a folded cascode with d terminated by a diode of dref's own units, the ramp, sine,
 random, decision (ss only), power, gate loop, input-step, startup and headroom benches
-were rerun, and the test-mode bench at tt; trim, colswing, rgc_loop, dac_loop, sine60 and
+were rerun, and the rgc_loop, colswing and test-mode benches; trim, dac_loop, sine60 and
 the mismatch ramp were not, and their figures are from the circuit before it.
 
 | Row | Limit | Figure | Run |
@@ -50,9 +50,9 @@ the mismatch ramp were not, and their figures are from the circuit before it.
 | conversion_ramp | 0 code errors | 2 of 170 at ss (DNL 0.30 LSB, threshold error 0.30 LSB): **not met at ss**; 0 at ff (DNL 0.10 LSB, threshold error 0.20 LSB) | ramp, ss_n40C_1v71 and ff_105C_1v89 |
 | conversion_sine | 0 code errors | 10 of 100 at tt, 11 at ss, 22 at ff, aperture 9.9 ns (the fit's limit is 10 ns): **not met** | sine, three corners |
 | decision_time | 8 ns | ss: comparator 1 no decision, comparator 8 9.02 and 10.61 ns, comparator 15 7.87 and 7.99 ns: **not met**; tt 3.29 ns, ff 2.05 ns from the earlier CI run | decision, ss_n40C_1v71 |
-| column_swing | 50 mV | 0.3 mV tt, 4.4 mV ss, 3.4 mV ff | colswing, three corners, CI run |
+| column_swing | 50 mV | 6.0 mV tt, 9.6 mV ss, 3.4 mV ff | colswing, three corners |
 | power | 2.5 mW | 1.84 mW | power, tt_025C_1v80 |
-| rgc_stability | 45 deg | 90, 91, 89 deg (circuit before the diode termination) | rgc_loop, tt, ss, ff |
+| rgc_stability | 45 deg | 89.9, 90.4, 89.7 deg | rgc_loop, tt, ss, ff |
 | active_diode_stability | 45 deg | 75.0, 74.9, 76.1 deg at 0 uA; 66.3, 64.8, 69.4 deg at 40 uA | gate_loop, tt, ss, ff |
 | input_settling | 20 ns | 32.1, 32.1, 37.6 ns: **not met** | input_step, tt, ss, ff |
 | input_delay_spread | 0.8 ns | 3.86, 3.78, 4.00 ns: **not met** | input_step, tt, ss, ff |
@@ -61,7 +61,7 @@ the mismatch ramp were not, and their figures are from the circuit before it.
 | input_startup | 0 levels off | 0 at tt, ss and ff | startup, tt, ss, ff |
 | trim_full_scale | 0.75 LSB | 0.05 to 0.15 LSB at the three corners, each at -40, 25 and 105 C | trim, CI run |
 | sine_60msps (stretch) | 0 code errors | 15 of 100, aperture 8.25 ns: not met | sine60, tt_025C_1v80, CI run |
-| sequencer_thresholds | 0.5 LSB | 0.41 LSB (sequencer low by up to 0.8 uA against the ramp), 0 invalid conversions after exit | testmode, tt_025C_1v80 |
+| sequencer_thresholds | 0.5 LSB | 0.17 LSB, 0 invalid conversions after exit | testmode, tt_025C_1v80 |
 
 One whole-circuit ramp (170 conversions, 4.27 us) took 9 to 11 minutes of CPU here. The
 whole CI run took 64 minutes of wall time (313 minutes of CPU, several ngspice runs at
