@@ -199,6 +199,10 @@ Active diode
   10.6 ns at 2 uA to 6.7 ns at 30 uA (tt). A spread of 0.8 ns would need a crossover above
   about 100 MHz at the lowest current. More OTA current raises the slew rate but not the
   crossover limit, and would take the power over its 2.0 mW budget.
+- At the crossings the gate_loop bench gives 57.3 and 69.5 degrees (40 and 0 uA) at ss
+  with 105 C, where M1 keeps only 24 mV over its saturation voltage, and 69.9 and
+  77.3 degrees at ff with -40 C and 1.71 V. The ss, 105 C crossing misses the loop's own
+  60 degrees and stays listed as open.
 
 Comparator
 ----------
