@@ -56,7 +56,7 @@ XMtd d d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 m=12 mult=12 ad=0.12 as=0.12
 
 * QUIET CASCODE GATES
 * The comparators kick vcn and vcp every clock edge. Through the extra-current cascodes
-* those kicks reached d and moved the master's current by 1.5 uA peak to peak, 0.6 uA on
+* those kicks reached d and moved the master's current by 1.5 uA peak to peak, 0.5 uA on
 * average, so the input path takes its cascode gates through its own RC filters.
 XRqn vcn vcnq vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 55 kohm: with 1.6 pF, 90 ns
 XCqn vss vcnq vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 1.6 pF
