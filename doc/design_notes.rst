@@ -202,7 +202,11 @@ Active diode
 - At the crossings the gate_loop bench gives 57.3 and 69.5 degrees (40 and 0 uA) at ss
   with 105 C, where M1 keeps only 24 mV over its saturation voltage, and 69.9 and
   77.3 degrees at ff with -40 C and 1.71 V. The ss, 105 C crossing misses the loop's own
-  60 degrees and stays listed as open.
+  60 degrees and stays listed as open. The startup bench finds every level in place at
+  both crossings.
+- The planted fault (m and mult left off the termination's feed and diode) takes the
+  gate loop to -10.6 and -25.2 degrees at tt, -11.8 and -29.7 at ss and -6.2 and
+  -18.4 at ff (0 and 40 uA, scratch runs of the gate_loop deck with the patched netlist).
 
 Comparator
 ----------
