@@ -16,6 +16,9 @@ Reference levels
   and the copies' cascode sources to about 0.48 V.
 - dref, the active diode's target for d, came out at 0.85 V against 0.95 V. The diode
   was lengthened from L = 2 um to 4 um, giving dref 0.98 V.
+- When d's termination became units of dref's own diode, the diode went back to
+  L = 2 um to keep the units' gate capacitance small, and its current went from 2 to
+  4 uA to hold the same level (dref 0.98 V at tt, 1.01 V at ss, -40 C, 1.71 V).
 
 Auxiliary amplifier
 -------------------
@@ -49,6 +52,48 @@ Auxiliary amplifier
   sink units carried 2% more than the iref diode's at 0.69 V (tt operating point). The
   sink has 63 units; the master then carries 8.02 uA.
 
+- The extra current through M1 moved off the test DAC's gate line (idac), which every DAC
+  code change kicks, onto its own line (ie), and grew from 16 to 32 uA. A PMOS master at
+  the units' own VSD (its cascode at the x reference follower's density, in its own well)
+  feeds 16 units into x. It is fed by 128 iref units, and 128 more sink the current at d,
+  both under a cascode on vcn, so the two ends come from one current at matched drain
+  voltages and d sees one small drain. With the cascode's well at vdda, body effect left
+  the master at 0.28 V VSD against 0.38 V at x (tt operating point); the well now sits at
+  the cascode's source. M1 went from W = 40 to 120 um to stay near weak inversion at
+  72 uA. The input_step bench (schematic) then gave small-step delays of 6.68 ns at 2 uA
+  and 4.33 ns at 30 uA at tt (spread 2.35 ns, budget 0.8 ns), 2.01 ns at ss and 2.57 ns
+  at ff.
+- With 32 uA of extra current and M1 at W = 120 um, the headroom bench (schematic, 32 uA
+  on the column) gave M1's gate at 0.221 V at ss, -40 C, 1.71 V (0.168 V before) and
+  x - d at 0.160 V at ss, 105 C, 1.71 V (0.167 V before). Whether M1 is still saturated
+  there was not checked, and doc/headroom.rst was not regenerated, because only these two
+  runs were made.
+
+Input path settling
+-------------------
+
+- We reran the input_step bench at tt (schematic) on the circuit as it was, to check the
+  causes given for the slow step. The master current overshot to 45.6 uA against
+  40.2 uA, 18 ns after the step, and then crept back with a time constant near 10 ns,
+  which is the pole-zero pair of the damping network under the crossover. x moved 61 mV
+  and came back at about 0.23 mV/ns, so the column's charge returned as a tail of about
+  0.46 uA, close to the whole 0.5 uA band on its own. Both causes hold.
+- The input_step bench now reads every comparator input through its own 0 V source, so
+  settling is judged where the comparators see it. On the circuit of this branch it gave
+  56.6 ns at tt, 61.6 ns at ss and 89.1 ns at ff (budget 20 ns). Down steps at ff are the
+  slowest because x's servo tail still sits above the band there.
+
+- With the diode-terminated gate loop the whole-circuit runs gave (schematic): ramp 0
+  code errors at tt and ff and 2 at ss; sine 10, 11 and 22 errors at tt, ss and ff with
+  the aperture fit at its 9.9 ns limit; random 5, 13 and 16 errors. The random bench's
+  errors at tt all follow steps of 18 uA or more and lean towards the previous value, so
+  they are the 20 ns settling budget missed, not an offset.
+- In the decision bench at ss comparator 1 never toggled. The column moves between 0 and
+  2 uA at the falling clock edge, 12.5 ns before the sampling edge, and at the lowest
+  master current the gate line lags it by about as much: gn at the sampling edges sat
+  within 1.6 mV of the middle of its 15 mV swing (scratch run of the decision deck, ss),
+  so the copy was near its 1 uA threshold at every decision.
+
 Test DAC master
 ---------------
 
@@ -65,6 +110,13 @@ Test DAC master
   88 and 42 MHz: met, but with nothing left for the array's wiring. The 0.15 pF capacitor
   on the OTA's output did not set the dominant pole alone. At 0.6 pF (W = L = 8) the same
   bench gives 75, 71 and 82 degrees at 23, 35 and 12 MHz.
+
+- The test-mode bench at tt had read thresholds up to 0.8 uA below the ramp's (0.41 LSB,
+  first circuit). After the extra current moved off the DAC's gate line and the input
+  path got its own filtered cascode gates, the same bench gives 0.17 LSB, with all
+  fifteen sequencer thresholds 0.25 uA under the ideal ones and 0 invalid conversions
+  after exit. The bench was not run between those two changes, so we cannot say which
+  of them removed the low reading.
 
 Active diode
 ------------
@@ -88,6 +140,73 @@ Active diode
   resistor now ends on a 2.5 pF MOS capacitor. The gate loop bench then gave 41 degrees at
   ss, cold, so the resistor was cut to 6.7 kohm (gate_loop bench, 53 to 56 degrees at the
   three corners).
+
+- To take out the pole-zero pair, the damping network became a 6 kohm resistor from d to
+  dref, and the OTA a folded cascode with balanced input drains and a gain near 60 dB, so
+  that its offset drives only about 0.2 uA through the resistor. At tt this gave 18.6 ns
+  up and 33.6 ns down (input_step) and, with the input pair at W/L = 10/0.25 because its
+  gate is most of the load at d, 71.8 and 61.7 degrees at 0 and 40 uA (gate_loop). The
+  operating point had a third stable state, though. With d collapsed, the resistor drags
+  dref down until the OTA's tail starves, and gn stays high. An NMOS follower on dref
+  (gate at vcn, then at xref with W = 4 and 40 um) held dref at 0.33, 0.51 and 0.94 V
+  at tt, so the widest one worked there, but at ss, -40 C it held dref only at 0.57 V,
+  where the input pair is off, and gate_loop found no operating point in normal
+  operation. A 1 uA sink on gn moved the collapsed state (d at 0.46 V) but did not remove
+  it. The folded cascode was taken out again and the old network is back; the gate loop
+  keeps 45.6 to 52.7 degrees at the three corners, at 0 and 40 uA, which meets the locked
+  row but not the 60 degree budget. A termination node that cannot be dragged needs its
+  own strong source at d's level, which we have not built.
+
+- The folded cascode came back, and the resistor now ends on its own node instead of dref:
+  a diode of 20 units of dref's own diode, fed by 20 units of dref's own source at the
+  same drain voltage, so that no DC current flows in the resistor at d = dref. With 2 kohm
+  (w = 1, l = 6 um) the gate loop gave 57.2 and 43.1 degrees at 0 and 40 uA (gate_loop,
+  tt, schematic), under the locked 45 degrees, and the input_step bench gave 27.1 ns and a
+  delay spread of 2.51 ns. The diode's own gate (34 um2 at L = 4 um) set a pole near
+  120 MHz behind the resistor, and the d pole fell near the crossover.
+- Scratch variants of the gate_loop run at tt (0 / 40 uA, degrees): mirror diode and
+  output at W/L = 24/1, 58.6 / 45.3; resistor at 4 kohm, 52.1 / 37.9; termination units at
+  L = 2 um (dref's diode too, at 4 uA per unit, so d keeps its level), 61.6 / 49.3;
+  resistor at about 1 kohm, 65.2 / 53.8; about 0.5 kohm, 68.3 / 57.7; no resistor, the
+  diode of 10 units at d itself, 70.3 / 60.2; 14 units, 77.1 / 69.5. Every step that
+  lowered d's impedance bought phase and cost crossover.
+- The circuit kept has no resistor. d is held by 12 diode units of dref's own geometry
+  (W/L = 0.42/2, 4 uA each), fed by 24 units of dref's source, and the OTA's reference is
+  dref itself, which nothing at d loads. A collapsed d can then no longer take the
+  reference down with it, and the third stable state is gone: the startup bench finds
+  every level of the input path in place at the three corners (input_startup, 0 wrong
+  levels, schematic). The gate loop keeps 66.3 and 75.0 degrees at tt, 64.8 and 74.9 at
+  ss and 69.4 and 76.1 at ff (40 and 0 uA), with crossovers of 13 to 32 MHz.
+- The first headroom run of this circuit read the master at 9.09 uA at zero input against
+  8.06 uA before. A transient of two clock periods showed the master's current swinging
+  from 7.75 to 9.26 uA within each period, and d dipping 15 mV while the latches were
+  active. The comparators kick vcn and vcp at every clock edge, and the cascodes of the
+  extra current through M1 (the sink at d and the PMOS master's feed) passed those kicks
+  to d, where the fast loop now follows them. The input path now takes its cascode gates
+  through its own RC filters (55 kohm and 1.6 pF each), and the same transient gives 8.17
+  to 8.40 uA.
+- The full-scale step is now limited by the loop itself, not by a pole-zero pair. At tt
+  an up step slews gn at about 14 mV/ns (the OTA's 120 uA tail on the gate line) and
+  lands in about 25 ns with a 0.5 uA undershoot, and a down step ends on the loop's time
+  constant at low master current (about 6 ns). Tripling M1's gate capacitor to slow the
+  auxiliary loop's tail changed neither (33.1 ns, scratch input_step run at tt).
+- The loop cannot reach the 20 ns and 0.8 ns budgets with this master. Its crossover
+  follows the master's gm, which changes about 1.9 times from 8 to 40 uA, and the phase
+  that is left at the higher crossover comes mostly from the master itself (W/L = 10/4 at
+  8 uA has gm of about 98 uS against about 230 fF of gate, a transit frequency near
+  70 MHz) and from the pole at d. Keeping 60 degrees at 40 uA holds the crossover near
+  28 MHz there, so it is near 15 MHz at zero input, and the small-step delay runs from
+  10.6 ns at 2 uA to 6.7 ns at 30 uA (tt). A spread of 0.8 ns would need a crossover above
+  about 100 MHz at the lowest current. More OTA current raises the slew rate but not the
+  crossover limit, and would take the power over its 2.0 mW budget.
+- At the crossings the gate_loop bench gives 57.3 and 69.5 degrees (40 and 0 uA) at ss
+  with 105 C, where M1 keeps only 24 mV over its saturation voltage, and 69.9 and
+  77.3 degrees at ff with -40 C and 1.71 V. The ss, 105 C crossing misses the loop's own
+  60 degrees and stays listed as open. The startup bench finds every level in place at
+  both crossings.
+- The planted fault (m and mult left off the termination's feed and diode) takes the
+  gate loop to -10.6 and -25.2 degrees at tt, -11.8 and -29.7 at ss and -6.2 and
+  -18.4 at ff (0 and 40 uA, scratch runs of the gate_loop deck with the patched netlist).
 
 Comparator
 ----------

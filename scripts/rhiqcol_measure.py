@@ -24,6 +24,8 @@ ARRAY_COLUMNS = ("sweep",) + tuple(f"in{k}" for k in range(1, CODES))
 # APERTURE SEARCH
 APERTURE_STEP_NS = 0.05
 APERTURE_STEPS = 200  # 0 to 10 ns
+HOLD_GUARD_NS = 0.5
+HOLD_TOLERANCE_UA = 0.001
 
 
 class MeasureError(Exception):
@@ -156,6 +158,25 @@ def read_codes(wave):
 def inputs_at(wave, sample_edges, aperture_ns):
     aperture = aperture_ns * 1e-9
     return [interpolate(wave["time"], wave["mon"], edge - aperture) for edge in sample_edges]
+
+
+def held_inputs(wave, sample_edges):
+    """Inputs of a stepped source, which must hold still from HOLD_GUARD_NS before each
+    sampling edge to HOLD_GUARD_NS after it."""
+    guard = HOLD_GUARD_NS * 1e-9
+    times, mon = wave["time"], wave["mon"]
+    inputs = []
+    for n, edge in enumerate(sample_edges):
+        if edge - guard < times[0] or edge + guard > times[-1]:
+            raise MeasureError(f"conversion {n}: the file does not reach around its sampling edge")
+        at = interpolate(times, mon, edge)
+        moved = max(abs(interpolate(times, mon, edge + side * guard) - at) for side in (-1, 1))
+        if moved > HOLD_TOLERANCE_UA:
+            raise MeasureError(
+                f"conversion {n}: input moves by {moved:.4f} uA around its sampling edge "
+                f"at {edge * 1e9:.3f} ns, not held")
+        inputs.append(at)
+    return inputs
 
 
 def conversions(wave, aperture_ns=0.0):
@@ -306,6 +327,14 @@ def array_figures(wave, expected, report):
     report("threshold_error_max_lsb", threshold_error_max(levels))
 
 
+def random_figures(wave, expected, report):
+    sample_edges, codes = read_codes(wave)
+    inputs = held_inputs(wave, sample_edges)
+    check_count(len(inputs), expected)
+    report("conversions", len(inputs))
+    report("code_errors", code_errors(inputs, codes))
+
+
 def emit(name, value):
     text = str(value) if isinstance(value, int) else f"{value:.4f}"
     print(f"{name} = {text}", flush=True)
@@ -313,7 +342,7 @@ def emit(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rhiqcol conversion figures from a wrdata file")
-    parser.add_argument("bench", choices=("ramp", "sine", "array"))
+    parser.add_argument("bench", choices=("ramp", "sine", "random", "array"))
     parser.add_argument("file", nargs="?", help="wrdata file, default $SIGNOFF_DIR/<bench>.txt")
     parser.add_argument("--expect", type=int, required=True,
                         help="number of conversions, or of sweep points for array")
@@ -329,7 +358,7 @@ def main(argv=None):
         if args.bench == "array":
             array_figures(parse_file(path, ARRAY_COLUMNS, "i-sweep"), args.expect, emit)
         else:
-            figures = ramp_figures if args.bench == "ramp" else sine_figures
+            figures = {"ramp": ramp_figures, "sine": sine_figures, "random": random_figures}[args.bench]
             figures(parse_file(path), args.expect, emit)
     except MeasureError as error:
         print(f"rhiqcol_measure: {args.bench}: {error}", file=sys.stderr)
