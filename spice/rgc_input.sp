@@ -3,7 +3,7 @@
 .subckt rgc_input vdda vss x xs d gn xref dref iref vbp vcp vcn
 
 * COMMON-GATE DEVICE, OWN WELL AT X
-XM1 d g1 x x sky130_fd_pr__pfet_01v8 W=120 L=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide and short: near weak inversion at 72 uA, so x moves less on a step and the gate stays above 0.15 V at ss, cold
+XM1 d g1 x x sky130_fd_pr__pfet_01v8 W=60 L=0.5 m=2 mult=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 120 um in two 60 um halves, inside the binned models' 100 um; wide and short: near weak inversion at 72 uA, so x moves less on a step and the gate stays above 0.15 V at ss, cold
 
 * EXTRA CURRENT THROUGH M1
 * 32 uA more through M1 raises its gm at zero column current, so the 2 pF column settles
