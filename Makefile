@@ -6,7 +6,7 @@ CONFIG := signoff/rhiqcol.toml
 CORNER ?= tt_025C_1v80
 RUN := build/signoff/rhiqcol.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all netlists check-netlists tests test-measure test-rtl signoff ramp plot headroom mismatch30 clean
+.PHONY: all netlists check-netlists tests test-measure test-rtl signoff ramp plot headroom mismatch30 comparator30 clean
 
 all: netlists tests
 
@@ -54,7 +54,13 @@ headroom:
 	cat build/headroom/table.rst
 
 mismatch30:
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt_025C_1v80 --samples 30
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt_025C_1v80 --samples 30 -j 2
+
+# one comparator's trip point, 30 fixed-seed mismatch samples, mean and sigma
+TRIP_RUN := build/signoff/rhiqcol.sim.comparator_trip/spec/comparator_trip
+comparator30:
+	$(SIGNOFF) sim $(CONFIG) comparator_trip --corner tt_025C_1v80 --samples 30 -j 2
+	$(PYTHON) scripts/trip_stats.py $(TRIP_RUN)/tt_025C_1v80_sample_*/post.log
 
 clean:
 	rm -rf build

@@ -114,6 +114,86 @@ Comparator
   twice its size no longer tripped within +-2 uA. The latch has to be enlarged and its
   balance redone; dnl_mismatch stays open until then.
 
+Comparator with preamplifier and NMOS latch
+-------------------------------------------
+
+The comparator was redesigned so that its offset is set ahead of the latch. While phi
+is low, in and the preamplifier's output nb are tied together at the preamplifier's
+own trip point (a CMOS inverter), which takes the difference current, and a sampling
+switch copies the same level onto nr. When phi rises both switches open, in integrates
+the difference current and the preamplifier drives nb away from nr. An input pair
+turns nb - nr into an imbalance of the precharged latch nodes on and op, and T_int
+later phid fires a cross-coupled NMOS pair with its own tail. The preamplifier's
+offset stays in the sampled level, the latch's offset is divided by the preamplifier's
+gain, and the latch's kickback lands on nb and nr but never on in. The latch's
+precharge ends at phi, with the release of the input. Two inverters and a NOR SR
+latch hold t through reset.
+
+T_int comes from the clock driver: a 2 uA copy of iref, with its own PMOS diode, charges
+a small node from the rise of phi, and two inverters square it into phid and phidb.
+phidb switches the input pair off once the latch fires, so the comparator draws no
+static current apart from its preamplifier.
+
+Figures of the comparator, schematic:
+
+=============================================  ==================  ==================================================
+Figure                                         Value               Run
+=============================================  ==================  ==================================================
+trip offset, mean, 30 mismatch samples         -0.145 uA           ``make comparator30`` (comparator_trip, tt)
+trip offset, sigma, 30 mismatch samples        0.040 uA            same run; samples from -0.21 to -0.03 uA
+trip offset, nominal devices                   FILL                comparator_trip, tt, ss, ff, samples 0
+decision, 1 uA overdrive, comparator alone     FILL                comparator_decision, tt, ss, ff
+decision, whole circuit, comparators 8 and 15  FILL                decision, ss_n40C_1v71
+power, whole circuit                           1.42 mW             power, tt_025C_1v80
+=============================================  ==================  ==================================================
+
+The trip bench (benches/comparator_trip.sp) steps comparator 8's column current by
+0.02 uA per conversion, so a single trip point is resolved to 0.02 uA. Its leg and copy
+are the array's cascodes fed by ideal currents, so only the comparator, its bias and the
+clock carry mismatch.
+
+Failures met on the way, all schematic runs:
+
+- A latch fired at the rise of phi, comparing nb with in directly, kicked in by about
+  14 mV through its input devices' drain capacitance, and the preamplifier amplified
+  that kick (comparator_trip, tt). The latch now compares nb with the sampled nr.
+- With the latch's NMOS input pair in series with the regenerating pair, as in a
+  StrongARM latch, the pair's gates sit near 0.6 V at ss, -40 C, 1.71 V and carry too
+  little current: with 2 uA of overdrive comparator 8 alone had not decided 9 ns after
+  the edge (a run of the comparator_decision deck, ss). The input pair now only discharges on and op during T_int, and the regenerating
+  pair has its own tail, with its gates starting at the supply.
+- The first ramp of the T_int delay switched its current copy on and off at the copy's
+  source. That kicked the copy's gate line by 0.1 V and halved the ramp current. The
+  copy now runs all the time and is sunk by a switch to ground while phi is low.
+- With the SR latch loaded straight onto on and op, whichever latch output was low
+  kicked its input up through the gate-drain capacitance as on and op fell in T_int, so
+  decisions leaned toward the previous one, and 1 uA below the threshold was decided
+  high (comparator_decision, tt). Two inverters now sit between the latch and the SR latch, and
+  they start every cycle from the same state.
+- ngspice resolved the latch the wrong way in some cycles. The regenerating pair
+  settled in about 40 ps, and with the benches' 1 ns maximum step the trip bench gave
+  decisions that did not follow the input at tt and ss, also with a 0.1 ns maximum step.
+  A 0.05 ns step gave a clean trip point at tt (14.77 uA). Two changes went in: trtol=1
+  for every simulation (``[spice]`` in signoff/rhiqcol.toml, which gave the same 14.77 uA
+  at a 1 ns maximum step), and a slower regeneration through a long tail device and an
+  8 fF MOS capacitor on on and op, after which ss was clean as well.
+- The charge that the auto-zero switch left on in was amplified into a mean offset of
+  -0.29 uA (10 samples, tt, W = 0.84 um). The switch is now the smallest device, and its
+  charge on nb is deliberately not matched on nr, because it pulls the other way. The
+  mean then came to -0.03 uA (10 samples).
+- The spread came mostly from the latch. Input pair at W/L = 1/0.15: 0.21 uA sigma;
+  at 2/0.3: 0.13 uA; with the regenerating pair also at 2/0.3: 0.086 uA (10 samples
+  each, tt).
+- In the whole circuit at ss, comparators 1 and 8 never toggled in the decision bench,
+  with the T_int copy at 8, 4 and then 2 uA. The bench switches the column current at the
+  falling clock edge, and at ss the input path delivers it to in only near the end of
+  reset, so the preamplifier has to build nb - nr from in's slow ramp alone. At ss,
+  -40 C the preamplifier, sitting at its trip point with little current, did not follow
+  (nb stayed within a few mV of nr until the latch fired). With the preamplifier at
+  twice its width comparator 8 decides and the mismatch spread fell to 0.048 uA
+  (10 samples). Comparator 1 still does not toggle at ss, because its input is not
+  settled at the edge; that is the input path's open item.
+
 Benches
 -------
 

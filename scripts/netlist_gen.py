@@ -154,9 +154,9 @@ def top():
     out.append(f"Xdac vdda vddd vss col x test {dac} iref vbp vcp xref idac test_dac")
     out.append("Xinput vdda vss x x d gn xref dref iref vbp vcp idac rgc_input")
     out.append(f"Xarray vdda vss x d gn vcn vcp iref ibm {trim} {ins} mirror_array")
-    out.append("Xclock vddd vss clk phi phib ck clock_driver")
+    out.append("Xclock vddd vss clk phi phib ck iref phid phidb clock_driver")
     for k in COMPARATORS:
-        out.append(f"Xcmp{k} vdda vddd vss in{k} phi phib t{k} vcn vcp comparator")
+        out.append(f"Xcmp{k} vdda vddd vss in{k} phi phib phid phidb t{k} vcn vcp comparator")
     out.append(f"Xencoder vddd vss {therm} ck d3 d2 d1 d0 encoder")
     out.append(".ends rhiqcol")
     return "\n".join(out) + "\n"

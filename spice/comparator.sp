@@ -1,4 +1,4 @@
-.subckt comparator vdda vddd vss in phi phib t vcn vcp
+.subckt comparator vdda vddd vss in phi phib phid phidb t vcn vcp
 
 * INPUT NODE CLAMPS
 * Unclamped, in runs to a rail and a copy or leg drops out of saturation, and its channel
@@ -8,58 +8,80 @@
 XMcl vdda vcn in vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow: under 1 nA at the reset level, in above 0.25 V at 40 uA
 XMch vss vcp in vdda sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ holds in near the legs' cascode source at 34 uA
 
-* PREAMP, IN TO NB
-XMn1 nb in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip near 0.85 V, a few uA in reset
-XMp1 nb in vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: high-VT PMOS balances the NMOS
+* PREAMPLIFIER, IN TO NB
+XMn1 nb in vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the first cut: at ss cold half this width could not follow a current that arrives only at release
+XMp1 nb in vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: high-VT PMOS balances the NMOS, trip near 0.7 V
 
-* LATCH ON NB AND N2
-XMn2 n2 nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp2 n2 nb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn3 nb n2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp3 nb n2 vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdm vss n2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, matches the preamp drain on nb
+* AUTO-ZERO AND SAMPLE SWITCHES, ON WHILE PHI IS LOW
+* While the switches are closed in and nb are one node at the preamplifier's own trip
+* point, which takes the difference current, and nr holds the same level. The latch
+* compares nb with nr, so neither the preamplifier's offset nor the latch's kickback
+* reaches in.
+* The charge that XMzn leaves on in is amplified into nb and read as a current of about
+* q / T_int (-0.29 uA mean at tt with W = 0.84 um). The charge it leaves on nb pulls the
+* other way, so it is deliberately left without a dummy on nr; with both at the smallest
+* width the mean offset at tt is near zero.
+XMzn in phib nb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest: least charge on in, still settles in reset at ss cold
+XMzp in phi nb vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMzn, conducts when in sits high
+XMsn nb phib nr vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest: nr only has to follow nb
+XMsp nb phi nr vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMsn
+XMdn nr vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, off, as XMn1's drain
+XMdp nr vdda vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy, off, as XMp1's drain
 
-* RESET SWITCHES, ON WHILE PHI IS LOW
-* In reset in, nb and n2 are one node held at the inverters' trip point, the low-impedance
-* node that takes the difference current. The latch switch must overpower the latch, so it
-* is wide. Half of the in-nb switch's channel charge lands on nb when it opens; the two
-* half-size dummies put the same charge on n2.
-XMr1n in phib nb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMr1p in phi nb vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMr2n nb phib n2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.6 kohm against the latch
-XMr2p nb phi n2 vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn n2 phib n2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, half of XMr1n
-XMdp n2 phi n2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, half of XMr1p
+* INPUT PAIR, ON FOR T_INT
+* Between phi and phid the pair discharges the precharged on and op by amounts that
+* follow nb - nr. Its gates sit near 0.6 V at ss cold, far too low to carry the
+* regeneration, so it only sets the imbalance and is switched off once the latch fires.
+XMia on nb ti vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2: at W/L = 1/0.15 this pair alone gave 0.21 uA sigma
+XMib op nr ti vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMia
+XMe1 ti phidb tj vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off once the latch fires, so no static current
+XMe2 tj phi vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in reset; wide, so the pair keeps its gain
 
-* GATED SENSE, THRESHOLD ABOVE THE RESET LEVEL
-XMsa1 sa n2 vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up: reset level reads as low
-XMsa2 sa phi vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsa3 sa n2 sx vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down
-XMsa4 sx phi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb1 sb nb vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsb2 sb phi vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb3 sb nb sy vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb4 sy phi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* LATCH, PRECHARGED WHILE PHI IS LOW, FIRED BY PHID
+* Precharge ends with the input's release at phi. The NMOS pair regenerates from gates at
+* the supply through its own tail, so its speed does not hang on the input level.
+* Regeneration is slowed on purpose by the long tail and the two MOS capacitors. With a
+* tail of W/L = 2/0.15 it took about 40 ps, and ngspice at the benches' 1 ns maximum step
+* resolved it the wrong way in some cycles, even with trtol = 1.
+XMt ts phid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: limits the tail current
+XMxa on op ts vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerating pair, 0.6 um2 like the input pair
+XMxb op on ts vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMxa
+XMya on op vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, same area as XMxa
+XMyb op on vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMya
+XMpa on phi vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ precharge, smallest: 12 ns to do it
+XMpb op phi vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMpa
+XMca vss on vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MOS capacitor, about 8 fF, slows regeneration
+XMcb vss op vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMca
 
-* SR LATCH, HOLDS T THROUGH RESET
-XMq1 q sa vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMq2 q qb vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMq3 q sa qx vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMq4 qx qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMr1 qb sb vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMr2 qb q vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMr3 qb sb rx vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMr4 rx q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* LATCH OUTPUT INVERTERS
+* on and op can fall far during T_int. Loaded straight by the SR latch, whichever of its
+* outputs was low kicked its input up through the gate-drain capacitance, so every
+* decision leaned toward the previous one. These inverters start from the same state in
+* every cycle.
+XMn1a sn on vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS: equal edges
+XMn1b sn on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMn2a rn op vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMn1a
+XMn2b rn op vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* SR LATCH, NOR, HOLDS T THROUGH RESET
+XMs1 q rn sx vddd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two PMOS in series: four times the NMOS
+XMs2 sx qb vddd vddd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMs3 q rn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs4 q qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMr1 qb sn rx vddd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as XMs1
+XMr2 rx q vddd vddd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMr3 qb sn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMr4 qb q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT BUFFER
-XMo1 tb qb vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMo2 tb qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMo3 t tb vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMo4 t tb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMo1 t qb vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the encoder's input and wire
+XMo2 t qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMo3 tq q vddd vddd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ dummy load, keeps q and qb alike
+XMo4 tq q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS, leave once drawn
 Cw1 in vss 15f
-Cw2 nb vss 5f
-Cw3 n2 vss 5f
+Cw2 nb vss 3f
+Cw3 nr vss 3f
 Cw4 t vss 10f
 .ends comparator
