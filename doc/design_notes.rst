@@ -134,18 +134,25 @@ a small node from the rise of phi, and two inverters square it into phid and phi
 phidb switches the input pair off once the latch fires, so the comparator draws no
 static current apart from its preamplifier.
 
-Figures of the comparator, schematic:
+Figures of the comparator, schematic, from the circuit of this commit unless a line
+says otherwise:
 
-=============================================  ==================  ==================================================
-Figure                                         Value               Run
-=============================================  ==================  ==================================================
-trip offset, mean, 30 mismatch samples         -0.145 uA           ``make comparator30`` (comparator_trip, tt)
-trip offset, sigma, 30 mismatch samples        0.040 uA            same run; samples from -0.21 to -0.03 uA
-trip offset, nominal devices                   FILL                comparator_trip, tt, ss, ff, samples 0
-decision, 1 uA overdrive, comparator alone     FILL                comparator_decision, tt, ss, ff
-decision, whole circuit, comparators 8 and 15  FILL                decision, ss_n40C_1v71
-power, whole circuit                           1.42 mW             power, tt_025C_1v80
-=============================================  ==================  ==================================================
+=============================================  ==========================  ==========================================
+Figure                                         Value                       Run
+=============================================  ==========================  ==========================================
+trip offset, 30 mismatch samples, tt           TRIP30                      ``make comparator30`` (comparator_trip)
+trip offset, nominal devices                   -0.11 uA tt, -0.51 uA ff    comparator_trip, samples 0
+trip point, nominal devices, ss                near +0.59 uA, see below    comparator_trip, samples 0
+decision, 1 uA overdrive, comparator alone     tt 3.24, ss 3.87, ff 2.04   comparator_decision, slower sign, ns
+decision, whole circuit, ss                    comparator 15: 3.93 ns      decision, ss_n40C_1v71
+power, whole circuit                           1.42 mW                     power, tt, before the last two changes
+=============================================  ==========================  ==========================================
+
+At ss the trip bench's post stops on a single reversal at the trip point (low at
+15.58 uA, high at 15.60 uA, low again at 15.62 uA, then high), so no figure is printed
+there; the trip point sits near 15.6 uA. The systematic offset thus moves from -0.5 uA
+at ff to +0.6 uA at ss. It is common to all fifteen comparators, so it shifts the
+thresholds together, but it adds to the input path's own shift between corners.
 
 The trip bench (benches/comparator_trip.sp) steps comparator 8's column current by
 0.02 uA per conversion, so a single trip point is resolved to 0.02 uA. Its leg and copy
@@ -190,9 +197,21 @@ Failures met on the way, all schematic runs:
   reset, so the preamplifier has to build nb - nr from in's slow ramp alone. At ss,
   -40 C the preamplifier, sitting at its trip point with little current, did not follow
   (nb stayed within a few mV of nr until the latch fired). With the preamplifier at
-  twice its width comparator 8 decides and the mismatch spread fell to 0.048 uA
-  (10 samples). Comparator 1 still does not toggle at ss, because its input is not
-  settled at the edge; that is the input path's open item.
+  twice its width comparator 8 decided in 3.86 and 4.01 ns, and the mismatch spread over
+  30 samples was 0.040 uA with a mean of -0.145 uA (``make comparator30``).
+- That circuit failed the mismatch ramp (ramp, tt, samples 1 and 2; nominal devices
+  gave 0 code errors and 0.10 LSB DNL). Comparators 10, 11, 13 and 14 held t high at low
+  input for the first 5 (sample 1) and 29 (sample 2) conversions, so no threshold could
+  be read. With a large positive difference current nb falls to ground and nr, then
+  sampled from nb, sat near 0.5 V because the auto-zero switch dropped 0.27 V. Neither
+  input device conducted, and the latch decided on its own offset. nr now samples in,
+  and a 420 ns run of sample 2's deck showed every t low. The switch charge on in then
+  moved the mean offset to -0.32 uA (10 samples), and the shorted dummy XMdb on nb
+  brought it back to -0.09 uA with a spread of 0.052 uA (10 samples).
+- With nr taken from in, comparator 8 again does not toggle at ss in the whole-circuit
+  decision bench, while comparator 15 decides in 3.87 and 3.93 ns. Comparator 1 has not
+  toggled at ss in any version, because its input is not settled at the edge. Both are
+  open, see signoff/pending.
 
 Benches
 -------

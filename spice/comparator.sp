@@ -14,19 +14,21 @@ XMp1 nb in vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 
 
 * AUTO-ZERO AND SAMPLE SWITCHES, ON WHILE PHI IS LOW
 * While the switches are closed in and nb are one node at the preamplifier's own trip
-* point, which takes the difference current, and nr holds the same level. The latch
-* compares nb with nr, so neither the preamplifier's offset nor the latch's kickback
-* reaches in.
-* The charge that XMzn leaves on in is amplified into nb and read as a current of about
-* q / T_int (-0.29 uA mean at tt with W = 0.84 um). The charge it leaves on nb pulls the
-* other way, so it is deliberately left without a dummy on nr; with both at the smallest
-* width the mean offset at tt is near zero.
+* point, which takes the difference current, and nr holds in's level. The latch compares
+* nb with nr, so neither the preamplifier's offset nor the latch's kickback reaches in.
+* nr samples in, not nb: at a large difference current the auto-zero switch drops up to
+* 0.27 V, and nr taken from nb sat near 0.5 V, where the input pair hardly conducts, so
+* the latch decided on its own offset.
+* The switches' charge left on in is amplified into nb and reads as a current of about
+* q / T_int. XMdb puts charge of the same sign on nb, which pulls the other way, and its
+* width sets the mean offset at tt.
 XMzn in phib nb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest: least charge on in, still settles in reset at ss cold
 XMzp in phi nb vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMzn, conducts when in sits high
-XMsn nb phib nr vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest: nr only has to follow nb
-XMsp nb phi nr vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMsn
+XMsn in phib nr vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest: least charge on in
+XMsp in phi nr vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMsn
 XMdn nr vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, off, as XMn1's drain
 XMdp nr vdda vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy, off, as XMp1's drain
+XMdb nb phib nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, shorted: mean offset -0.32 uA without it, -0.09 uA at W = 1 um (tt, 10 samples)
 
 * INPUT PAIR, ON FOR T_INT
 * Between phi and phid the pair discharges the precharged on and op by amounts that
