@@ -140,7 +140,7 @@ says otherwise:
 =============================================  ==========================  ==========================================
 Figure                                         Value                       Run
 =============================================  ==========================  ==========================================
-trip offset, 30 mismatch samples, tt           TRIP30                      ``make comparator30`` (comparator_trip)
+trip offset, 30 mismatch samples, tt           -0.104 uA, sigma 0.047      ``make comparator30`` (comparator_trip)
 trip offset, nominal devices                   -0.11 uA tt, -0.51 uA ff    comparator_trip, samples 0
 trip point, nominal devices, ss                near +0.59 uA, see below    comparator_trip, samples 0
 decision, 1 uA overdrive, comparator alone     tt 3.24, ss 3.87, ff 2.04   comparator_decision, slower sign, ns
@@ -158,6 +158,18 @@ The trip bench (benches/comparator_trip.sp) steps comparator 8's column current 
 0.02 uA per conversion, so a single trip point is resolved to 0.02 uA. Its leg and copy
 are the array's cascodes fed by ideal currents, so only the comparator, its bias and the
 clock carry mismatch.
+
+Whole-circuit ramp with the redesigned comparator (ramp, tt_025C_1v80, schematic,
+``signoff sim ... ramp --samples 8 -j 2``): nominal devices give 0 code errors and a
+largest |DNL| of 0.10 LSB. Of the eight fixed-seed mismatch samples, samples 1 to 7
+finished before the deadline of this work and sample 8 did not run:
+
+- largest |DNL| per sample, in order: 0.30, 0.30, 0.30, 0.30, 0.20, 0.20, 0.20 LSB (limit 0.5)
+- code errors per sample: 0, 1, 0, 0, 0, 0, 0; the one in sample 2 is a threshold 0.375 LSB low
+
+The ramps at ss_n40C_1v71 and ff_105C_1v89 were not run with this comparator, and
+``make mismatch30`` (30 whole-circuit ramps) was not run, because neither would have
+finished in time.
 
 Failures met on the way, all schematic runs:
 
