@@ -36,6 +36,8 @@ Rd1 dac1 0 1k
 Rd0 dac0 0 1k
 Rphi phi 0 1k
 Rphib hi phib 1k
+Rphid phid 0 1k
+Rphidb hi phidb 1k
 
 * LEAVES
 Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac ref_bias
@@ -45,35 +47,35 @@ Xarray vdda 0 x d gn vcn vcp iref ibm trim4 trim3 trim2 trim1 trim0 in1 in2 in3 
 
 * COMPARATORS BEHIND CURRENT SENSES
 Vs1 in1 ci1 DC 0
-Xcmp1 vdda vddd 0 ci1 phi phib t1 vcn vcp comparator
+Xcmp1 vdda vddd 0 ci1 phi phib phid phidb t1 vcn vcp comparator
 Vs2 in2 ci2 DC 0
-Xcmp2 vdda vddd 0 ci2 phi phib t2 vcn vcp comparator
+Xcmp2 vdda vddd 0 ci2 phi phib phid phidb t2 vcn vcp comparator
 Vs3 in3 ci3 DC 0
-Xcmp3 vdda vddd 0 ci3 phi phib t3 vcn vcp comparator
+Xcmp3 vdda vddd 0 ci3 phi phib phid phidb t3 vcn vcp comparator
 Vs4 in4 ci4 DC 0
-Xcmp4 vdda vddd 0 ci4 phi phib t4 vcn vcp comparator
+Xcmp4 vdda vddd 0 ci4 phi phib phid phidb t4 vcn vcp comparator
 Vs5 in5 ci5 DC 0
-Xcmp5 vdda vddd 0 ci5 phi phib t5 vcn vcp comparator
+Xcmp5 vdda vddd 0 ci5 phi phib phid phidb t5 vcn vcp comparator
 Vs6 in6 ci6 DC 0
-Xcmp6 vdda vddd 0 ci6 phi phib t6 vcn vcp comparator
+Xcmp6 vdda vddd 0 ci6 phi phib phid phidb t6 vcn vcp comparator
 Vs7 in7 ci7 DC 0
-Xcmp7 vdda vddd 0 ci7 phi phib t7 vcn vcp comparator
+Xcmp7 vdda vddd 0 ci7 phi phib phid phidb t7 vcn vcp comparator
 Vs8 in8 ci8 DC 0
-Xcmp8 vdda vddd 0 ci8 phi phib t8 vcn vcp comparator
+Xcmp8 vdda vddd 0 ci8 phi phib phid phidb t8 vcn vcp comparator
 Vs9 in9 ci9 DC 0
-Xcmp9 vdda vddd 0 ci9 phi phib t9 vcn vcp comparator
+Xcmp9 vdda vddd 0 ci9 phi phib phid phidb t9 vcn vcp comparator
 Vs10 in10 ci10 DC 0
-Xcmp10 vdda vddd 0 ci10 phi phib t10 vcn vcp comparator
+Xcmp10 vdda vddd 0 ci10 phi phib phid phidb t10 vcn vcp comparator
 Vs11 in11 ci11 DC 0
-Xcmp11 vdda vddd 0 ci11 phi phib t11 vcn vcp comparator
+Xcmp11 vdda vddd 0 ci11 phi phib phid phidb t11 vcn vcp comparator
 Vs12 in12 ci12 DC 0
-Xcmp12 vdda vddd 0 ci12 phi phib t12 vcn vcp comparator
+Xcmp12 vdda vddd 0 ci12 phi phib phid phidb t12 vcn vcp comparator
 Vs13 in13 ci13 DC 0
-Xcmp13 vdda vddd 0 ci13 phi phib t13 vcn vcp comparator
+Xcmp13 vdda vddd 0 ci13 phi phib phid phidb t13 vcn vcp comparator
 Vs14 in14 ci14 DC 0
-Xcmp14 vdda vddd 0 ci14 phi phib t14 vcn vcp comparator
+Xcmp14 vdda vddd 0 ci14 phi phib phid phidb t14 vcn vcp comparator
 Vs15 in15 ci15 DC 0
-Xcmp15 vdda vddd 0 ci15 phi phib t15 vcn vcp comparator
+Xcmp15 vdda vddd 0 ci15 phi phib phid phidb t15 vcn vcp comparator
 
 .control
 set num_threads=1
