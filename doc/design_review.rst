@@ -97,3 +97,165 @@ Two more cases were found by reading the plan and the specification.
      - wrong thresholds in test mode
      - The sequencer holds dac at 0 for 16 clocks after raising test before it records.
      - tests/sequencer_tb.sv; testmode bench with 32 uA on the column at entry
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read and run again outside CI, and the amended plan was read
+once more by one reviewer who had no part in it (C1 to C6, A1 to A5). Figures below are
+from the schematic unless they name the extracted array, from `signoff sim` runs of the
+branch that made the change, and are superseded by the CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A full-scale column step settled at the master to 0.25 LSB after 56 to 82 ns, with
+       several uA of overshoot. A column current that changes every conversion converts
+       wrongly after large steps.
+     - blocks conversion_sine, decision_time
+     - Damping network removed. d is terminated by a diode of dref's own units fed by
+       dref's own source, the active diode is a folded-cascode OTA, and 32 uA more flows
+       through M1. Settling is now 32 to 38 ns, still over the 20 ns budget (open).
+     - input_step rows input_settling and input_delay_spread, random bench
+       (conversion_random), every corner
+   * - C2
+     - A comparator alone tripped with 0.77 uA spread against 0.07 uA, and eight mismatch
+       ramps gave |DNL| of 0.70 to 1.11 LSB.
+     - blocks dnl_mismatch
+     - Auto-zeroed preamplifier ahead of an NMOS latch fired after T_int. 30 samples give
+       sigma 0.047 uA and mean -0.104 uA (comparator_trip), and ramps of samples 1 to 7
+       give 0.20 to 0.30 LSB.
+     - comparator_trip with 30 samples (make comparator30); ramp with 8 samples
+   * - C3
+     - CI took 313 CPU-minutes. A 2-core machine would pass CI's 120-minute limit.
+     - blocks every landing on a small machine
+     - A maximum time step in every transient, and trtol=1 where the latch needs it. The
+       per-bench CPU table is doc/ci_time.rst.
+     - CI's CPU-minutes in the README
+   * - C4
+     - The sequencer read thresholds up to 0.8 uA below the ramp (0.41 LSB of 0.5).
+     - costs margin
+     - The extra current through M1 now has its own gate line (ie) from its own iref
+       master, so DAC code changes no longer move it. The testmode bench gives 0.17 LSB.
+       The run between the two input-path changes was not made, so the share of each in
+       the repair is not known.
+     - testmode bench, tt
+   * - C5
+     - The test DAC master's OTA loop and the active diode's second stable state had no
+       row.
+     - blocks the stability and start-up check
+     - dac_loop opens the loop at the master cascode's gate (Middlebrook). It gave 47, 46
+       and 61 degrees, so the OTA's dominant-pole capacitor went from 0.15 to 0.6 pF (75,
+       71, 82 degrees). startup ramps supplies and iref from zero, at 0 and 32 uA, with
+       iref late and with the pixel current on first, and compares x, d, gn and the supply
+       current with a run powered from the start: 0 levels off at every corner.
+     - dac_loop and startup benches, every corner
+   * - C6
+     - M1 near the edge of saturation at ss, 105 C, 1.71 V with full-scale input.
+     - costs margin
+     - The headroom bench prints M1's VSD less its saturation voltage: 24 mV at that
+       crossing with the new input path. Margin is thin (I3 below).
+     - make headroom, corners and crossings
+   * - A1
+     - The damping network's zero near 9.5 MHz sat under the 27 to 50 MHz crossover.
+     - blocks the settling budget
+     - No pole-zero pair is left: d is resistive through the termination diode. Gate loop
+       75 to 76 degrees at 0 uA and 65 to 69 degrees at 40 uA.
+     - gate_loop at 0 and 40 uA, every corner (own row gate_loop_margin, 60 degrees)
+   * - A2
+     - Extra current through M1 from two unlike chains moved all thresholds by 0.5 LSB
+       between corners.
+     - blocks conversion_ramp and conversion_sine at ss and ff
+     - Feed and sink come from one iref current at matched, cascoded drains. The common
+       offset still moves 0.107 LSB between corners against 0.1 LSB (open).
+     - headroom bench (master current at zero input), ramp thresholds
+   * - A3
+     - Integrating before the latch adds decision time at ss.
+     - blocks decision_time
+     - T_int from an iref-biased ramp, NMOS latch. Comparator 8 alone decides in 3.87 ns
+       at ss. In the whole circuit comparators 1 and 8 did not toggle at ss (open).
+     - decision bench at ss; comparator_decision
+   * - A4
+     - A 64 uA sink of 256 iref units loaded d with about 156 fF.
+     - blocks active_diode_stability
+     - The sink of 128 units sits under one cascode, so d sees one drain.
+     - gate_loop, every corner
+   * - A5
+     - New benches and faults push CI past its time.
+     - costs margin
+     - Budget 150 CPU-minutes, measured per bench.
+     - doc/ci_time.rst and the README
+
+Review of the changed input path
+--------------------------------
+
+The input path's second round (folded-cascode active diode, diode termination of d, 32 uA
+extra current through M1 from its own master, M1 at W = 120 um, filtered cascode gates)
+is a change beyond the amended plan. One reviewer who had no part in it read the
+specification, the plan and the change alone, worked by hand calculation with
+single-device ngspice runs, and reported the cases below. None of I2 to I7 is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - M1 written as one W = 120 um device is past the binned models' widest bin (100 um),
+       so the leaf does not load with the kit's sky130.lib.spice. signoff's continuous
+       models accept it, so the project's own runs were not affected.
+     - blocks use with the binned models
+     - M1 is written as two 60 um halves (m=2, mult=2). Mended.
+     - every bench
+   * - I2
+     - The termination diode takes about 213 uS at tt, so every mV at d moves the master
+       current by 0.21 uA. Diode, feed, OTA and extra-current mismatch give a common
+       offset of about 1.25 uA (0.62 LSB) sigma, which uses up much of the 2 LSB trim
+       range, and its temperature coefficient adds about 0.14 LSB sigma to full-scale
+       error after a 25 C trim. DNL is not affected.
+     - costs margin
+     - Fewer diode units with more feed, a larger OTA input pair (W/L = 20/0.5).
+     - trim bench with mismatch samples; a mismatch run of the input path alone
+   * - I3
+     - dref rises with temperature, so x - d at fs, 105 C, 1.71 V is about 21 mV less
+       than at ss, where only 24 mV was left over M1's saturation voltage.
+     - costs margin
+     - A dref unit at lower current density, or d referred to x.
+     - make headroom with the fs corner added
+   * - I4
+     - The OTA's fold sources sit at 0.12 to 0.16 V VSD and give 114 to 130 uA against the
+       120 uA tail at ff and fs, hot. A full-scale step then collapses one fold node.
+     - costs margin, likely part of the settling shortfall
+     - Fold cascodes at W = 80 um, so h sits at x's level.
+     - operating point of the fold nodes at every corner, input_step
+   * - I5
+     - M1's gate at sf, -40 C with test code 80 is about 0.16 V, close to the 0.15 V floor.
+     - costs margin
+     - Measure at sf in test mode; M1 wider if under 0.17 V.
+     - headroom in test mode
+   * - I6
+     - The sine's aperture fit sits at 9.9 ns, the top of its 0 to 10 ns range, so some
+       sine errors come from the clipped fit.
+     - hides the cause of errors
+     - The plan fixes the range. An input path whose delay leaves the range is a circuit
+       failure, and the range is kept.
+     - sine bench
+   * - I7
+     - The gate loop's time constant is about 9.5 ns at 8 uA of master current, so
+       settling to 0.25 LSB takes about 40 ns and 0.7 LSB is left after one period.
+     - blocks input_settling, conversion_random, conversion_sine
+     - The reviewer proposes I_B = 24 uA with 16 uA extra through M1 and a simpler OTA
+       (about 2.0 mW, settling 19 to 23 ns, delay spread about 2 ns), and judges the
+       0.8 ns spread out of reach within 2.0 mW. Not built.
+     - input_step, random, sine
