@@ -63,8 +63,10 @@ set wr_singlescale
 set wr_vecnames
 * Every point costs about 5 s of gmin stepping under signoff's settings, so the sweep takes
 * 2 uA steps. The difference currents are straight enough that this gave the thresholds of a
-* 0.25 uA sweep within 0.001 uA (extracted, tt, no mismatch).
-dc Ipix 0 32u 2u
+* 0.25 uA sweep within 0.001 uA (extracted, tt, no mismatch). It starts below zero and ends past
+* full scale because the offset common to all thresholds moves threshold 1 under 0 uA in some
+* mismatch samples (sample 2 at tt).
+dc Ipix -6u 38u 2u
 wrdata array.txt i(vin1) i(vin2) i(vin3) i(vin4) i(vin5) i(vin6) i(vin7) i(vin8) i(vin9) i(vin10) i(vin11) i(vin12) i(vin13) i(vin14) i(vin15)
 .endc
 .end
