@@ -259,3 +259,67 @@ single-device ngspice runs, and reported the cases below. None of I2 to I7 is me
        (about 2.0 mW, settling 19 to 23 ns, delay spread about 2 ns), and judges the
        0.8 ns spread out of reach within 2.0 mW. Not built.
      - input_step, random, sine
+
+Review of the changed comparator
+--------------------------------
+
+The comparator's redesign (auto-zeroed preamplifier, sampled reference, NMOS latch with a
+switched tail fired by a new phase phid after an iref-biased ramp, trtol=1 on every
+simulation) goes beyond the amended plan in its latch tail, its phases and the simulator
+option. One reviewer who had no part in it read the specification, the plan and the change
+alone, and ran one comparator and the clock driver with replica bias lines in ngspice at
+corners and crossings. Its trip points are from its own bench, not the project's. None of
+K1 to K5 is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The sampling switches leave nr 44 to 112 mV under in, and the error follows
+       VDD - VT. Nominal trip points run from -1.05 uA (ff, 105 C, 1.89 V) to +0.75 uA
+       (ss, -40 C, 1.71 V), past the 0.6 uA rule for systematic threshold error. The dummy
+       on nb cancels it at tt only.
+     - blocks the conversion rows at corners and crossings
+     - Reference from a matched replica inverter with identical switches, switch phases
+       that line up, more capacitance on nr.
+     - comparator_trip at every corner and crossing, nominal devices, |trip| within 0.2 uA
+   * - K2
+     - The NMOS input pair's gates sit at 0.57 to 0.66 V, so at ss, -40 C on and op move by
+       about 3 mV during T_int and the latch's own mismatch decides (about 0.36 uA sigma
+       there, against 0.12 uA). The 30-sample figure was taken at tt only.
+     - costs margin
+     - A PMOS input pair or a level shift, or an iref-biased tail on the unused vbl port.
+     - comparator_trip with 30 samples at ss, -40 C and at ff, 105 C
+   * - K3
+     - The decision depends on the simulator's settings (trtol=1 against 7 moves the tt trip
+       by 0.1 uA), and the latch was slowed to suit the simulator. trtol=1 also costs CI
+       time (doc/ci_time.rst).
+     - costs margin
+     - Default trtol with a short step only around the decision, and a fast tail again.
+     - comparator_trip with a 20 ps step against the benches' settings
+   * - K4
+     - The preamplifier resets in to 0.65 V (sf, -40 C, 1.71 V) and 0.71 V (ss, -40 C),
+       below the 0.7 V the NMOS copy needs, so the copy leaves saturation at the sampling
+       instant.
+     - costs margin
+     - Preamplifier trip at 0.85 V or more at every corner (stronger PMOS, or a level
+       shift).
+     - headroom bench, in[k] at reset, every corner and crossing
+   * - K5
+     - The 15 clamp devices put about 2 pF on vcp, and on release the comparators far from
+       their thresholds kick vcp by about 80 mV inside T_int, so threshold error depends on
+       the code.
+     - costs margin
+     - Clamps on their own replica bias line, well decoupled, and narrower.
+     - whole-circuit run probing vcp, vcn and gn during T_int at codes 1, 8 and 15
+
+The same reviewer reads the silent comparators 1 and 8 of the whole-circuit decision bench
+at ss as offset and an unsettled input adding up: the trip sits +0.6 to +0.75 uA off at ss,
+cold (K1), the input path leaves the 1 uA overdrive as a ripple at low master current, and
+the weak input pair (K2) lets a fixed asymmetry decide.
