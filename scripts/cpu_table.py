@@ -17,6 +17,9 @@ STATUS = re.compile(r"^(Command exited with non-zero status \d+|Command terminat
 RUN = re.compile(r"/spec/([^/]+)/([^/]+)")
 
 
+OUTSIDE = "outside a bench"
+
+
 class TableError(Exception):
     pass
 
@@ -32,9 +35,11 @@ def read_log(lines):
             raise TableError(f"line {number} is not a timed run: {line.strip()[:80]}")
         user, system, _, _, folder = match.groups()
         where = RUN.search(folder)
-        if not where:
-            raise TableError(f"line {number}: folder {folder} names no bench")
-        bench, run = where.groups()
+        if where:
+            bench, run = where.groups()
+        else:
+            # signoff's own calls (operating-point checks, set-up) run outside a bench folder
+            bench, run = OUTSIDE, folder
         if "/faults/" in folder or "fault" in folder.split("/spec/")[0].rsplit("/", 1)[-1]:
             bench = f"{bench} (fault)"
         runs.append((bench, run, float(user) + float(system)))
@@ -51,7 +56,10 @@ def table(runs):
     rows = []
     for bench, items in sorted(by_bench.items(), key=lambda item: -sum(s for _, s in item[1])):
         minutes = sum(s for _, s in items) / 60
-        detail = ", ".join(f"{run} {seconds / 60:.1f}" for run, seconds in sorted(items))
+        if bench == OUTSIDE:
+            detail = f"{len(items)} calls"
+        else:
+            detail = ", ".join(f"{run} {seconds / 60:.1f}" for run, seconds in sorted(items))
         rows.append((bench, len(items), minutes, detail))
     return rows, total / 60
 

@@ -35,9 +35,12 @@ class CpuTable(unittest.TestCase):
         runs = cpu_table.read_log(["Command exited with non-zero status 1", LOOP_TT])
         self.assertEqual(runs, [("rgc_loop", "tt_025C_1v80", 6.0)])
 
-    def test_folder_without_bench_fails(self):
-        with self.assertRaises(cpu_table.TableError):
-            cpu_table.read_log(["1.0 0.0 1.0 ngspice -b x.sp :: /tmp"])
+    def test_folder_without_bench_counted_apart(self):
+        runs = cpu_table.read_log(["1.0 0.5 1.0 ngspice -b x.sp :: /tmp/tmpabc", LOOP_TT])
+        self.assertEqual(runs[0], (cpu_table.OUTSIDE, "/tmp/tmpabc", 1.5))
+        rows, total = cpu_table.table(runs)
+        self.assertEqual([row[0] for row in rows], ["rgc_loop", cpu_table.OUTSIDE])
+        self.assertAlmostEqual(total, 7.5 / 60, places=6)
 
     def test_empty_log_fails(self):
         with self.assertRaises(cpu_table.TableError):
