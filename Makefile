@@ -47,7 +47,7 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # MAIN JOB: whole-circuit ramp at one corner, codes, DNL and a plot
-ramp:
+ramp: layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/rhiqcol_measure.py ramp $(RUN)/ramp.txt --expect 170
 	$(PYTHON) scripts/plot_ramp.py $(RUN)/ramp.txt doc/ramp_$(CORNER).png
@@ -56,7 +56,7 @@ ramp:
 # corner:label:--at settings joined by +
 HEADROOM_RUNS := tt_025C_1v80:tt_25C_1.80V: ss_n40C_1v71:ss_-40C_1.71V: ff_105C_1v89:ff_105C_1.89V: \
 	ss_n40C_1v71:ss_105C_1.71V:temp=105 ff_105C_1v89:ff_-40C_1.71V:temp=-40+vdd=1.71
-headroom:
+headroom: layout
 	mkdir -p build/headroom
 	set -e; for run in $(HEADROOM_RUNS); do \
 		corner=$${run%%:*}; rest=$${run#*:}; label=$${rest%%:*}; at=$${rest#*:}; \
@@ -66,7 +66,7 @@ headroom:
 	$(PYTHON) scripts/headroom_table.py $(foreach r,$(HEADROOM_RUNS),"$(word 2,$(subst :, ,$(r)))=build/headroom/$(word 2,$(subst :, ,$(r))).log") > build/headroom/table.rst
 	cat build/headroom/table.rst
 
-mismatch30:
+mismatch30: layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt_025C_1v80 --samples 30 -j 2
 
 # one comparator's trip point, 30 fixed-seed mismatch samples, mean and sigma

@@ -83,10 +83,11 @@ doc/ramp_tt_025C_1v80.png (written by `make ramp`).
 | layout/ | the mirror array's layout script for Magic (`make layout` writes build/layout/mirror_array.gds, `make layout-png` its picture doc/mirror_array.png) |
 | rtl/ | test-mode sequencer |
 | benches/ | ngspice decks and command benches, one per specification row |
-| scripts/ | netlist generator, conversion measurement (codes, thresholds, DNL, aperture), ramp plot |
+| scripts/ | netlist generator, conversion measurement (codes, thresholds, DNL, aperture), trip points, pseudo-random stimulus, CPU table, plots |
 | tests/ | tests of the measurement code and the benches' own scripts, the sequencer's testbench, planted faults |
-| signoff/ | sign-off configuration, the locked limits, and the list of open items (signoff/pending) |
-| doc/ | design review, design notes, headroom, test mode, ramp plot |
+| signoff/ | sign-off configurations (rhiqcol.toml, mirror_array.toml), the locked limits, and the list of open items (signoff/pending) |
+| crossings/ | the sign-off configuration with the four crossings added, for runs outside CI (doc/crossings.rst) |
+| doc/ | design review, design notes, headroom, crossings, CI time, test mode, ramp and layout pictures |
 
 ## Tools
 
