@@ -8,7 +8,6 @@ bench's cell is mirror_array, so that the drawn array comes extracted from signo
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,10 +21,6 @@ BREAK_NODE = "vcg"
 # test pin, DAC code: normal conversion, and test mode at mid code
 CASES = ((0, 0), (1, 64))
 FIGURE = re.compile(r"^\s*(phase_margin_deg|unity_gain_mhz|dc_loop_gain_db)\s*=\s*(\S+)\s*$")
-LOG_FAULTS = re.compile(
-    r"^\s*(error|fatal)\b|error:|timestep too small|aborted|unable to open|no such file|"
-    r"mismatched|too (few|many) parameters|undefined parameter|unknown subckt|singular",
-    re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -58,10 +53,6 @@ def opened_test_dac(text):
     ]
     return "\n".join(lines) + "\n"
 
-
-def top_cell(source):
-    lines = [line for line in source.splitlines() if not re.match(r"(?i)^\s*\.inc(lude)?\s", line)]
-    return "\n".join(lines) + "\n"
 
 
 # DECK
@@ -153,18 +144,8 @@ quit 0
 
 # RUN
 def run_case(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
+    output = leaf_netlist.run_deck(folder, name, text)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=handle, stderr=subprocess.STDOUT).returncode
-    output = log.read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code} on {path.name}, see {log}")
-    faults = [line.strip() for line in output.splitlines() if LOG_FAULTS.search(line)]
-    if faults:
-        raise BenchError(f"{log}: {faults[0]}")
     figures = [match.groups() for match in map(FIGURE.match, output.splitlines()) if match]
     names = [name for name, _ in figures]
     if sorted(names) != sorted(["phase_margin_deg", "unity_gain_mhz", "dc_loop_gain_db"]):
@@ -194,7 +175,7 @@ def main():
         others = [line for line in leaf_netlist.other_leaves(netlist, ROOT).splitlines()
                   if not line.endswith(f"/{leaf.name}")]
         (folder / "other_leaves.spice").write_text("\n".join(others) + "\n")
-        (folder / "rhiqcol_top.spice").write_text(top_cell((ROOT / "spice" / "rhiqcol.sp").read_text()))
+        (folder / "rhiqcol_top.spice").write_text(leaf_netlist.top_cell((ROOT / "spice" / "rhiqcol.sp").read_text()))
         for test, code in CASES:
             figures = run_case(folder, f"dac_loop_test{test}_code{code}", deck(env, folder, test, code))
             print(f"test {test}, DAC code {code}:")

@@ -9,7 +9,6 @@ long steps; the input path has no clocked part.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -36,19 +35,11 @@ REFERENCE_TOLERANCE = {"x": ("xref", 0.020), "d": ("dref", 0.030)}
 PROBES = LEVELS + (("xref", "v(xq.xref)", None), ("dref", "v(xq.dref)", None))
 
 FIGURE = re.compile(r"^\s*level_(\w+)\s*=\s*(\S+)")
-LOG_FAULTS = re.compile(
-    r"^\s*(error|fatal)\b|error:|timestep too small|aborted|unable to open|no such file|"
-    r"mismatched|too (few|many) parameters|undefined parameter|unknown subckt",
-    re.IGNORECASE)
 
 
 class BenchError(Exception):
     pass
 
-
-def top_cell(source):
-    lines = [line for line in source.splitlines() if not re.match(r"(?i)^\s*\.inc(lude)?\s", line)]
-    return "\n".join(lines) + "\n"
 
 
 # DECKS
@@ -103,18 +94,8 @@ tran 1n {stop}n 0 10n
 
 
 def run_deck(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
+    output = leaf_netlist.run_deck(folder, name, text)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=handle, stderr=subprocess.STDOUT).returncode
-    output = log.read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code} on {path.name}, see {log}")
-    faults = [line.strip() for line in output.splitlines() if LOG_FAULTS.search(line)]
-    if faults:
-        raise BenchError(f"{log}: {faults[0]}")
     levels = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
@@ -160,7 +141,7 @@ def main():
     try:
         env["vdd"] = float(env["SIGNOFF_VDD"])
         (folder / "other_leaves.spice").write_text(leaf_netlist.other_leaves(env["SIGNOFF_NETLIST"], ROOT))
-        (folder / "rhiqcol_top.spice").write_text(top_cell((ROOT / "spice" / "rhiqcol.sp").read_text()))
+        (folder / "rhiqcol_top.spice").write_text(leaf_netlist.top_cell((ROOT / "spice" / "rhiqcol.sp").read_text()))
         references = {}
         count = 0
         for name, column_ua, delay_ns, column_first in CASES:

@@ -38,3 +38,35 @@ def other_leaves(netlist_path, root):
             raise NetlistError(f"{path} does not define subckt {leaf}")
         lines.append(f".include {path.resolve()}")
     return "\n".join(lines) + "\n"
+
+
+# TOP LEVEL AND RUNS FOR THE COMMAND BENCHES
+LOG_FAULTS = re.compile(
+    r"^\s*(error|fatal)\b|error:|timestep too small|aborted|unable to open|no such file|"
+    r"mismatched|too (few|many) parameters|undefined parameter|unknown subckt|singular",
+    re.IGNORECASE)
+
+
+def top_cell(source):
+    """spice/rhiqcol.sp less its .include lines: the leaves come from the bench's own includes."""
+    lines = [line for line in source.splitlines() if not re.match(r"(?i)^\s*\.inc(lude)?\s", line)]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, text):
+    """Writes and runs one deck in folder; returns ngspice's output, or raises NetlistError."""
+    import subprocess
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                              stdout=handle, stderr=subprocess.STDOUT).returncode
+    output = log.read_text(errors="replace")
+    if code != 0:
+        raise NetlistError(f"ngspice exited with {code} on {path.name}, see {log}")
+    faults = [line.strip() for line in output.splitlines() if LOG_FAULTS.search(line)]
+    if faults:
+        raise NetlistError(f"{log}: {faults[0]}")
+    return output
