@@ -29,51 +29,36 @@ DAC; doc/test_mode.rst gives its timing and the trim procedure.
 
 ## Results
 
-The lines marked "extracted array" simulate the mirror array extracted from its layout,
-with the other blocks as schematics. Every other line is from the schematic, with the
-array's estimated wire loads, and was made before the array was drawn; those rows have not
-been run again on the extracted array. The figures come from
-`signoff sim signoff/rhiqcol.toml BENCH --corner CORNER --samples 0` runs made here on
-2026-12-25, or from a CI run of
-the schematic circuit (.ci/run on a clean clone, `signoff run signoff/rhiqcol.toml`, verdict
-SIGNOFF OPEN) where a line says "CI run". An earlier CI run was stopped once its rows had been
-read, so that the open ones could be listed; the second ran to the end and gave the same
-figures. The CI run's own figures are in its log (build/signoff/rhiqcol/report.json).
-Open rows and their best figures are listed in signoff/pending. After the active diode
-became a folded cascode with d terminated by a diode of dref's own units, the ramp, sine,
-random, decision (ss only), power, gate loop, input-step, startup and headroom benches
-were rerun, and the rgc_loop, colswing and test-mode benches; trim, dac_loop, sine60 and
-the mismatch ramp were not, and their figures are from the circuit before it.
+Figures are from the CI run of commit 542b6cd (.ci/run on a clean clone with an empty
+HOME, 2026-12-25), whose circuit and benches are those of this commit except where a line
+says otherwise. The mirror array is simulated extracted from its layout in every row (C
+only); the other blocks are schematics. Rows that are not met are listed, with their best
+figures and the attempts made, in signoff/pending. Design reviews of the changed input path
+and comparator are in doc/design_review.rst; neither's findings are mended yet.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| conversion_typical | 0 code errors | 0 of 170, no missing code | ramp, tt_025C_1v80 |
-| DNL, nominal devices (no row) | | 0.10 LSB; largest threshold error 0.20 LSB | ramp, tt_025C_1v80 |
-| conversion_typical, extracted array | 0 code errors | 0 of 170, no missing code, DNL 0.10 LSB, largest threshold error 0.17 LSB (threshold 1 at 1.21 uA) | ramp, tt_025C_1v80 |
-| conversion_ramp, extracted array | 0 code errors | 6 of 170 at ss (DNL 0.30 LSB, threshold error 0.31 LSB): **not met at ss**; 0 at ff (DNL 0.10 LSB). The schematic without wire loads gives 3 at ss | ramp, ss_n40C_1v71 and ff_105C_1v89 |
-| array_dnl, extracted array | 0.5 LSB in each of 8 mismatch samples | 0.16 to 0.32 LSB | array, tt, samples 1 to 8 (`signoff run signoff/mirror_array.toml`) |
-| dnl_mismatch | 0.5 LSB in each of 8 mismatch samples | 0.70 to 1.11 LSB: **not met** | ramp, tt, samples 1 to 8, CI run (`signoff run`) |
-| conversion_ramp | 0 code errors | 2 of 170 at ss (DNL 0.30 LSB, threshold error 0.30 LSB): **not met at ss**; 0 at ff (DNL 0.10 LSB, threshold error 0.20 LSB) | ramp, ss_n40C_1v71 and ff_105C_1v89 |
-| conversion_sine | 0 code errors | 10 of 100 at tt, 11 at ss, 22 at ff, aperture 9.9 ns (the fit's limit is 10 ns): **not met** | sine, three corners |
-| decision_time | 8 ns | ss: comparator 1 no decision, comparator 8 9.02 and 10.61 ns, comparator 15 7.87 and 7.99 ns: **not met**; tt 3.29 ns, ff 2.05 ns from the earlier CI run | decision, ss_n40C_1v71 |
-| column_swing | 50 mV | 6.0 mV tt, 9.6 mV ss, 3.4 mV ff | colswing, three corners |
-| power | 2.5 mW | 1.84 mW | power, tt_025C_1v80 |
-| rgc_stability | 45 deg | 89.9, 90.4, 89.7 deg | rgc_loop, tt, ss, ff |
-| active_diode_stability | 45 deg | 75.0, 74.9, 76.1 deg at 0 uA; 66.3, 64.8, 69.4 deg at 40 uA | gate_loop, tt, ss, ff |
-| input_settling | 20 ns | 32.1, 32.1, 37.6 ns: **not met** | input_step, tt, ss, ff |
-| input_delay_spread | 0.8 ns | 3.86, 3.78, 4.00 ns: **not met** | input_step, tt, ss, ff |
-| gate_loop_margin | 60 deg | 64.8 to 76.1 deg | gate_loop, tt, ss, ff |
-| conversion_random | 0 code errors | 5 of 100 at tt, 13 at ss, 16 at ff: **not met** | random, tt, ss, ff |
-| input_startup | 0 levels off | 0 at tt, ss and ff | startup, tt, ss, ff |
-| trim_full_scale | 0.75 LSB | 0.05 to 0.15 LSB at the three corners, each at -40, 25 and 105 C | trim, CI run |
-| sine_60msps (stretch) | 0 code errors | 15 of 100, aperture 8.25 ns: not met | sine60, tt_025C_1v80, CI run |
-| sequencer_thresholds | 0.5 LSB | 0.17 LSB, 0 invalid conversions after exit | testmode, tt_025C_1v80 |
+| conversion_typical | 0 code errors | 0 of 170, no missing code, DNL 0.10 LSB, threshold error 0.11 LSB | ramp, tt |
+| conversion_ramp | 0 code errors | tt 0, ff 0, ss 8 (threshold error 0.51 LSB): **not met at ss** | ramp |
+| no_missing_codes | 0 | 0 at every corner | ramp |
+| dnl_mismatch | 0.5 LSB, 8 samples | 0.20 to 0.30 LSB: met. The same samples give 0 to 80 code errors, because the offset common to all thresholds reaches 1.05 LSB (design review I2) | ramp, tt, samples 1 to 8 |
+| conversion_sine | 0 code errors | tt 8, ss 34, ff 22 (one missing code at ff), aperture 9.9 ns, the top of its fit range: **not met** | sine |
+| decision_time | 8 ns | tt 2.49 to 3.27 ns; ss 3.81 and 4.02 ns for comparator 15, comparators 1 and 8 do not toggle; ff no comparator toggles: **not met** | decision |
+| column_swing | 50 mV | 5.8, 9.5, 2.9 mV (tt, ss, ff) | colswing |
+| power | 2.5 mW | 1.84 mW at tt | power |
+| rgc_stability | 45 deg | 89.9, 90.4, 89.7 deg | rgc_loop |
+| active_diode_stability | 45 deg | 73.6, 73.8, 74.6 deg at 0 uA; 64.7, 63.7, 67.8 deg at 40 uA | gate_loop |
+| dac_master_stability | 45 deg | 75.2, 71.3, 81.8 deg | dac_loop |
+| input_startup | 0 levels off | 0 at every corner | startup |
+| array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.15 to 0.32 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
+CI_ROWS_LATER
 
-One whole-circuit ramp (170 conversions, 4.27 us) took 9 to 11 minutes of CPU here. The
-whole CI run took 64 minutes of wall time (313 minutes of CPU, several ngspice runs at
-once).
-The headroom tables are in doc/headroom.rst; the plot of the typical ramp is
-doc/ramp_tt_025C_1v80.png (written by `make ramp`).
+The CI run took CI_WALL of wall time and CI_CPU CPU-minutes on this machine (8 cores), against
+a budget of 150 CPU-minutes: **over budget** (doc/ci_time.rst has the table per bench and
+run, and the causes). A whole-circuit ramp now takes 18 to 22 CPU-minutes. The headroom
+tables are in doc/headroom.rst, the crossings in doc/crossings.rst, the layout picture in
+doc/mirror_array.png, and the plot of the typical ramp in doc/ramp_tt_025C_1v80.png
+(written by `make ramp`, from an earlier circuit).
 
 ## Layout of the project
 
