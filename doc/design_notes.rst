@@ -440,3 +440,15 @@ Benches
 - Command benches get from signoff the netlist of their own cell only (test_dac for the
   test-mode bench, mirror_array for trim); the other leaves now come from spice/
   (scripts/leaf_netlist.py).
+- With a 1 ns maximum step and the default truncation tolerance, the whole-circuit ramp at
+  ss gave 31 code errors where the deck without a maximum step gave 9 (current circuit,
+  extracted array, `signoff sim`), and the first circuit had shown 4 against 0. The latch
+  decides within a fraction of a nanosecond, and a step across that instant resolves it
+  from the solver's step. trtol=1 brings the ramp back within one conversion next to a
+  threshold, at 21 CPU-minutes against 25 for the old deck (doc/ci_time.rst). The latch
+  needs decision margin that does not depend on the step (design review, K3).
+- The array bench swept the column from 0 to 32 uA, and in mismatch sample 2 (tt) the
+  offset common to all thresholds put threshold 1 under 0 uA, so the bench found no
+  threshold 1 and gave no figure. It now sweeps from -6 to 38 uA. The same offset gives
+  up to 1.05 LSB of threshold error in the whole-circuit mismatch ramps (design review,
+  I2).
