@@ -53,13 +53,13 @@ and comparator are in doc/design_review.rst; neither's findings are mended yet.
 | array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.15 to 0.32 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
 | trim_full_scale | 0.75 LSB | 0.05 to 0.15 LSB after trim, at each corner at -40, 25 and 105 C | trim |
 | sine_60msps (stretch) | 0 code errors | 10 of 100, aperture 10.0 ns: not met | sine60, tt |
-| sequencer_thresholds | 0.5 LSB | TESTMODE_FIGURE | testmode, tt |
+| sequencer_thresholds | 0.5 LSB | 0.23 LSB, 0 invalid conversions after exit | testmode, tt |
 | conversion_random (own row) | 0 code errors | tt 5, ss 16, ff 18: **not met** | random |
 | input_settling (own row) | 20 ns | 31.6, 32.1, 36.1 ns: **not met** | input_step |
 | input_delay_spread (own row) | 0.8 ns | 3.71, 3.59, 3.95 ns: **not met** | input_step |
 | gate_loop_margin (own row) | 60 deg | 63.7 to 74.6 deg | gate_loop |
 
-The CI run took CI_WALL of wall time and CI_CPU CPU-minutes on this machine (8 cores), against
+The CI run took 94 minutes of wall time and 554 CPU-minutes on this machine (8 cores), against
 a budget of 150 CPU-minutes: **over budget** (doc/ci_time.rst has the table per bench and
 run, and the causes). A whole-circuit ramp now takes 18 to 22 CPU-minutes. The headroom
 tables are in doc/headroom.rst, the crossings in doc/crossings.rst, the layout picture in
