@@ -112,7 +112,10 @@ def flip_flop(bit, data, q_out):
 
 def encoder():
     therm = " ".join(f"t{k}" for k in reversed(COMPARATORS))
-    out = [MARK, f".subckt encoder vddd vss {therm} ck d3 d2 d1 d0", ""]
+    out = [MARK, f".subckt encoder vddd vss {therm} ck d3 d2 d1 d0",
+           "* Sizes: every gate device is minimum length and width (0.42 um NMOS, 0.84 um PMOS),",
+           "* an NMOS stack of n is n x 0.42 um wide and a PMOS stack of two twice its width, so",
+           "* every gate matches the inverter's edges; only the output buffers and keepers differ.", ""]
     out.append("* BUBBLE CORRECTION: h[k] = t[k-1] and t[k] and not t[k+1], t[0] = 1, t[16] = 0; hb = not h")
     for k in range(2, 16):
         out += gate_inv(f"Mtn{k}", f"t{k}", f"tn{k}")
