@@ -27,15 +27,19 @@ TRIM_MAX = 31
 SEARCH_TEMP = 25.0
 SEARCH_VDD = 1.8
 
-# RAMP, 0.1 LSB per conversion over 1.5 LSB either side of the ideal threshold
+# RAMP, 0.1 LSB per conversion, windows as (center, half width) in uA
 PERIOD_NS = 25.0
 FIRST_EDGE_NS = 10.25
 STEP_UA = 0.2
 HALF_WINDOW_UA = 3.0
-STEPS = round(2 * HALF_WINDOW_UA / STEP_UA)
 WARMUP = 6  # conversions before the first window
 SETTLE = 4  # conversions held after the jump to the next window
-WINDOWS = {1: ZERO_SCALE_UA, 15: FULL_SCALE_UA}
+
+# Untrimmed, both thresholds are searched over 1.5 LSB either side. Trimmed, T_15 lies
+# within one trim step of the ideal at 25 C, and its drift over temperature is what the row
+# judges against 0.75 LSB, so 1 LSB either side still gives the figure of every passing die.
+UNTRIMMED = {1: (ZERO_SCALE_UA, HALF_WINDOW_UA), 15: (FULL_SCALE_UA, HALF_WINDOW_UA)}
+TRIMMED = {1: (ZERO_SCALE_UA, HALF_WINDOW_UA), 15: (FULL_SCALE_UA, 2.0)}
 
 # Every deck takes its operating point at the low end of the T_1 window, near zero input
 # as in the ramp bench, so that the search and the check start from the same state.
@@ -117,18 +121,27 @@ def edge_ns(m):
     return FIRST_EDGE_NS + m * PERIOD_NS
 
 
+def span(window):
+    return window if isinstance(window, tuple) else (window, HALF_WINDOW_UA)
+
+
+def steps(half_ua):
+    return round(2 * half_ua / STEP_UA)
+
+
 def schedule(centers):
-    """Sampling edges and current breakpoints for one ramp window per center."""
+    """Sampling edges and current breakpoints for one ramp window per center, each a
+    center in uA or a (center, half width) pair."""
     windows, points, m = [], [(0.0, START_UA)], WARMUP
-    for center in centers:
-        low, high = center - HALF_WINDOW_UA, center + HALF_WINDOW_UA
+    for center, half in map(span, centers):
+        low, high = center - half, center + half
         if points[-1][1] != low:
             # Jump on the falling edge, while the latches are in reset
             jump = edge_ns(m - SETTLE) + PERIOD_NS / 2
             points += [(jump, points[-1][1]), (jump + 1.0, low)]
-        points += [(edge_ns(m), low), (edge_ns(m + STEPS), high)]
-        windows.append((m, m + STEPS))
-        m += STEPS + SETTLE
+        points += [(edge_ns(m), low), (edge_ns(m + steps(half)), high)]
+        windows.append((m, m + steps(half)))
+        m += steps(half) + SETTLE
     stop = edge_ns(windows[-1][1] + 1) + PERIOD_NS / 2 + 2.5
     return windows, points, stop
 
@@ -196,7 +209,7 @@ def window_wave(wave, first, last):
     return {name: values[lo:hi] for name, values in wave.items()}
 
 
-def window_threshold(wave, window, k, center):
+def window_threshold(wave, window, k, center, half=HALF_WINDOW_UA):
     first, last = window
     try:
         inputs, codes = measure.conversions(window_wave(wave, first, last))
@@ -205,7 +218,7 @@ def window_threshold(wave, window, k, center):
         raise TrimError(f"threshold {k}: {error}")
     if len(inputs) != last - first + 1:
         raise TrimError(f"threshold {k}: window holds {len(inputs)} conversions, expected {last - first + 1}")
-    low, high = center - HALF_WINDOW_UA, center + HALF_WINDOW_UA
+    low, high = center - half, center + half
     level = levels[k - 1]
     if level is None or not low <= level <= high:
         seen = sorted(set(codes))
@@ -214,10 +227,10 @@ def window_threshold(wave, window, k, center):
     return level
 
 
-def read_thresholds(path, windows, ks):
+def read_thresholds(path, windows, ks, spans=UNTRIMMED):
     try:
         wave = measure.parse_file(str(path))
-        return {k: window_threshold(wave, window, k, WINDOWS[k]) for k, window in zip(ks, windows)}
+        return {k: window_threshold(wave, window, k, *spans[k]) for k, window in zip(ks, windows)}
     except measure.MeasureError as error:
         raise TrimError(str(error))
     except TrimError as error:
@@ -316,30 +329,21 @@ def run(jobs):
         raise TrimError(str(error))
     windows = {}
 
-    def prepare(label, used, code, ks):
+    def prepare(label, used, code, spans):
+        ks = sorted(spans)
         title = f"rhiqcol trim {label}: {name}, trim {code}, thresholds {' '.join(map(str, ks))}"
-        text, windows[label], _ = deck(title, used, netlist, top, code, [WINDOWS[k] for k in ks], f"{label}.txt", others)
+        text, windows[label], _ = deck(title, used, netlist, top, code, [spans[k] for k in ks], f"{label}.txt", others)
         (folder / f"{label}.sp").write_text(text)
         return folder / f"{label}.sp", folder / f"{label}.txt"
 
-    # Search, or the untrimmed run when it is at the search conditions
-    if at_search:
-        run_decks([prepare("before", header, TRIM_MID, (1, 15))], jobs)
-        before = read_thresholds(folder / "before.txt", windows["before"], (1, 15))
-        search = before
-    else:
-        run_decks([prepare("search", search_header, TRIM_MID, (15,))], jobs)
-        search = read_thresholds(folder / "search.txt", windows["search"], (15,))
-    code = trim_code(search[15])
+    # Untrimmed at 25 C and 1.8 V, which sets the code and gives the errors before trim
+    run_decks([prepare("before", header if at_search else search_header, TRIM_MID, UNTRIMMED)], jobs)
+    before = read_thresholds(folder / "before.txt", windows["before"], (1, 15), UNTRIMMED)
+    code = trim_code(before[15])
 
-    # Trimmed, beside the untrimmed run where that is still to do
-    runs = [prepare("after", header, code, (1, 15))]
-    if not at_search:
-        runs.append(prepare("before", header, TRIM_MID, (1, 15)))
-    run_decks(runs, jobs)
-    after = read_thresholds(folder / "after.txt", windows["after"], (1, 15))
-    if not at_search:
-        before = read_thresholds(folder / "before.txt", windows["before"], (1, 15))
+    # Trimmed, at this run's temperature and supply
+    run_decks([prepare("after", header, code, TRIMMED)], jobs)
+    after = read_thresholds(folder / "after.txt", windows["after"], (1, 15), TRIMMED)
 
     # A transient fallback for the operating point is noted, not failed, as signoff does for decks
     fallback = [path.name for path in sorted(folder.glob("*.log"))
@@ -347,8 +351,7 @@ def run(jobs):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "trim_summary.txt").write_text(
         f"corner {name}, process {env['SIGNOFF_PROCESS']}, {temp:g} C, {vdd:g} V, seed '{os.environ['SIGNOFF_SEED']}'\n"
-        f"search at {SEARCH_TEMP:g} C, {SEARCH_VDD:g} V, trim {TRIM_MID}: T_15 {search[15]:.4f} uA\n"
-        f"before, trim {TRIM_MID}: T_1 {before[1]:.4f} uA, T_15 {before[15]:.4f} uA\n"
+        f"before, {SEARCH_TEMP:g} C, {SEARCH_VDD:g} V, trim {TRIM_MID}: T_1 {before[1]:.4f} uA, T_15 {before[15]:.4f} uA\n"
         f"after, trim {code}: T_1 {after[1]:.4f} uA, T_15 {after[15]:.4f} uA\n"
         f"ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s\n"
         + "".join(f"note: {name} reached its operating point only by the transient fallback\n" for name in fallback))

@@ -149,6 +149,17 @@ class Thresholds(unittest.TestCase):
         with self.assertRaisesRegex(trim.TrimError, "threshold 1 not found"):
             trim.window_threshold(wave, self.windows[0], 1, 1.0)
 
+    def test_trimmed_windows(self):
+        spans = [trim.TRIMMED[1], trim.TRIMMED[15]]
+        windows, points, _ = trim.schedule(spans)
+        self.assertEqual([last - first + 1 for first, last in windows], [31, 21])
+        self.assertEqual(points[-2:], [(trim.edge_ns(windows[1][0]), 27.0), (trim.edge_ns(windows[1][1]), 31.0)])
+        wave = ideal_wave(levels_with(1.33, 29.37), centers=spans)
+        self.assertAlmostEqual(trim.window_threshold(wave, windows[1], 15, *trim.TRIMMED[15]), 29.3, delta=0.01)
+        wave = ideal_wave(levels_with(1.33, 31.5), centers=spans)
+        with self.assertRaisesRegex(trim.TrimError, "threshold 15 not found between 27 and 31 uA"):
+            trim.window_threshold(wave, windows[1], 15, *trim.TRIMMED[15])
+
     def test_file_round_trip(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "after.txt"
