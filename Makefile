@@ -8,7 +8,7 @@ CONFIG := signoff/rhiqcol.toml
 CORNER ?= tt_025C_1v80
 RUN := build/signoff/rhiqcol.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl signoff ramp plot headroom mismatch30 comparator30 clean
+.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl logic signoff ramp plot headroom mismatch30 comparator30 clean
 
 all: netlists tests
 
@@ -41,6 +41,14 @@ test-rtl:
 	iverilog -g2012 -Wall -o build/rtl/sequencer_tb.vvp rtl/rhiqcol_sequencer.sv tests/sequencer_tb.sv
 	vvp -n build/rtl/sequencer_tb.vvp | tee build/rtl/sequencer_tb.log
 	grep -q '^failures = 0$$' build/rtl/sequencer_tb.log
+
+# LOGIC: the sequencer's bench around the model and its reset test, as signoff runs them
+logic:
+	mkdir -p build/logic
+	$(PYTHON) benches/logic.py bench | tee build/logic/bench.txt
+	$(PYTHON) benches/logic.py reset | tee build/logic/reset.txt
+	grep -q '^failures = 0$$' build/logic/bench.txt
+	grep -q '^unknown_outputs = 0$$' build/logic/reset.txt
 
 # SIGN-OFF
 signoff:

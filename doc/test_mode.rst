@@ -98,6 +98,42 @@ The trim code is chosen once, at 25 C and 1.8 V:
 The table reads T_15 only to 0.5 uA, which is two trim steps, so the chosen code can be one
 step from the best one.
 
+Logic bench
+-----------
+
+The sequencer is also checked on its own in Icarus, with the real-number model
+(doc/model.rst) in place of the transistors. The testbench (tests/logic_tb.sv) compares every
+output on every clock with the sequence above, and each table entry with the first DAC code
+whose current exceeds that threshold, both taken from the model's equations at the trim code
+in use. It prints ``failures`` and ``checks``, and benches/logic.py runs it once for each
+case below (``make logic``, or the logic_bench bench in signoff).
+
+==========================  =====================  =====  ===============================
+Parameters (tests/cases/)   Test mode ends by      Trim   What it holds
+==========================  =====================  =====  ===============================
+logic/ideal.params          start after the hold   16     thresholds at (k - 0.5) LSB
+logic/uneven.params         start after the hold   16     threshold 1 under 0 uA
+logic/equal.params          reset in the sweep     16     thresholds 7 and 8 at 14 uA
+logic/top_unreached.params  start after the hold   16     threshold 14 at the last code,
+                                                          threshold 15 never reached
+logic/dac_error.params      start in the sweep     16     DAC 3 % high, -0.2 uA offset
+logic/ideal.params          start after the hold   0      thresholds scaled by 100/116
+logic/ideal.params          reset in the shift     31     thresholds scaled by 131/116
+==========================  =====================  =====  ===============================
+
+After a reset the case runs a whole sequence again. In every case the quantizer must give the
+column's code again from the third clock after test falls. The column carries 32 uA all
+through test mode, so a model that let it through would fail the table.
+
+The reset test (tests/logic_reset_tb.sv, bench logic_reset) asserts rst_n from an unknown
+level while clk, start and code are unknown, runs the clock under reset, releases it with
+code still unknown and runs a whole sequence. It counts every bit of test, dac, tdo and done
+that is x or z, at each check.
+
+On this branch both run clean under ``signoff sim`` at tt_025C_1v80 (no corner bears on
+them): logic_bench 0 failures in 5621 checks over 7 cases, logic_reset 0 unknown outputs in
+226 checks. The planted fault tests/faults/sequencer_latency_short.patch gives 113 failures.
+
 Results
 -------
 

@@ -84,7 +84,8 @@ module rhiqcol_model #(
 
     // SAMPLING AND OUTPUT REGISTERS
     // d is unknown until the first conversion reaches it, as the encoder's flip-flops have
-    // no reset. An unknown test, dac or trim bit makes the code unknown.
+    // no reset. An unknown test, dac or trim bit makes the code unknown. Each is tested on
+    // its own because Icarus 13 finds any concatenation unknown in $isunknown.
     logic [3:0] decided = 'x;
     logic [3:0] registered [LATENCY];
 
