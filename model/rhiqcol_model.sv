@@ -56,8 +56,8 @@ module rhiqcol_model #(
         return delay_ns[delay_count - 1];
     endfunction
 
-    // Comparator k trips when the current exceeds T_k; the encoder's bubble correction
-    // keeps the top k with t[k-1] and t[k] set and t[k+1] clear, and ORs those codes.
+    // Comparator k trips when the current exceeds T_k. As in the encoder, the code is the OR
+    // of every k whose t[k-1] and t[k] are set and whose t[k+1] is clear.
     function automatic logic [3:0] quantize(input real current_ua);
         logic [LEVELS+1:0] trips;
         logic [3:0] code;

@@ -78,8 +78,8 @@ module logic_tb;
                   model.threshold_ua(k) >= model.threshold_ua(k - 1), 1);
     endtask
 
-    // One sequence from start, every output compared on every clock. start falls after
-    // start_fall clocks (after the hold when start_fall is past it).
+    // One sequence, every output compared on every clock. start is lowered before edge
+    // start_fall, which may lie in the sweep or after the hold.
     task automatic run_sequence(input string name, input int start_fall);
         logic [BITS-1:0] stream;
         int last_edge;
@@ -167,7 +167,7 @@ module logic_tb;
         if (scenario == "full") begin
             run_sequence("full", DONE_EDGE + HOLD_CLOCKS);
         end else if (scenario == "start_early") begin
-            // start is read only while idle or holding: the sequence runs to its end
+            // start is read only while idle or holding, so the sequence runs to its end
             run_sequence("start dropped in the sweep", EARLY_START_FALL);
         end else if (scenario == "reset_sweep") begin
             reset_in_sequence("reset in the sweep", SWEEP_EDGE + 40);
