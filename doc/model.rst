@@ -75,7 +75,9 @@ Running the model
 
 scripts/model_sim.py writes a stimulus, runs the model in Icarus through the harness
 model/rhiqcol_model_run.sv and reads back one code per conversion. The clock runs at
-40 MHz with its first rising edge at 10 ns. Its functions are listed in its docstring.
+40 MHz with its first rising edge at 10 ns. Its functions are listed in its docstring. For
+test mode the runner holds test high and takes one DAC code for each conversion, which is
+set 0.35 ns after the edge before that conversion's own, as the sequencer sets it.
 
 - Thresholds come from a ramp of 0.1 LSB per conversion from -2.9 to 40.1 uA, each taken as
   the midpoint of the ramp's code transition, as the transistor ramp's are. The ramp's

@@ -4,6 +4,7 @@
 module rhiqcol_model_run;
 
     localparam int LATENCY = 1;
+    localparam real DAC_DELAY_NS = 0.35;    // clock to dac, as the sequencer's pins in d_cosim
 
     // CLOCK
     real  period_ns = 25.0;
@@ -49,9 +50,33 @@ module rhiqcol_model_run;
             $fatal(1, "rhiqcol_model_run: %s is empty", file_name);
     endtask
 
+    // TEST MODE
+    // Each line holds the DAC code of one conversion, set just after the edge before its own
+    // as the sequencer sets it (the first at time zero).
+    task automatic step_dac(input string file_name);
+        int file, fields, code;
+        int line_number = 0;
+        string line, extra;
+
+        file = $fopen(file_name, "r");
+        if (file == 0)
+            $fatal(1, "rhiqcol_model_run: cannot open %s", file_name);
+        test = 1'b1;
+        while ($fgets(line, file) != 0) begin
+            fields = $sscanf(line, "%d %s", code, extra);
+            if (fields != 1 || code < 0 || code > 127)
+                $fatal(1, "rhiqcol_model_run: %s line %0d is not a DAC code", file_name, line_number + 1);
+            if (line_number > 0)
+                #(first_edge_ns + (line_number - 1) * period_ns + DAC_DELAY_NS - $realtime);
+            dac = 7'(code);
+            line_number++;
+        end
+        $fclose(file);
+    endtask
+
     // RUN
     initial begin
-        string stimulus_file, codes_file;
+        string stimulus_file, codes_file, dac_file;
         int conversions, trim_code, file;
 
         if (!$value$plusargs("stimulus=%s", stimulus_file))
@@ -73,6 +98,8 @@ module rhiqcol_model_run;
 
         fork
             drive(stimulus_file);
+            if ($value$plusargs("dac=%s", dac_file))
+                step_dac(dac_file);
             begin
                 #(first_edge_ns);
                 forever begin

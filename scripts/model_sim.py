@@ -5,8 +5,9 @@ Functions for other scripts, each taking a model parameter file as doc/model.rst
 
     run_model(parameter_file, stimulus) -> codes
         stimulus is a Stimulus: the column current as (time_ns, current_ua) steps, the
-        number of conversions, the trim code and the clock period. Code n is the
-        conversion sampled at rising edge n (edges at 10 ns + n x period).
+        number of conversions, the trim code, the clock period and, for test mode, one
+        DAC code for each conversion (dac_stimulus). Code n is the conversion sampled at
+        rising edge n (edges at 10 ns + n x period).
     model_thresholds(parameter_file, trim) -> the 15 thresholds in uA, from a ramp of
         0.1 LSB a conversion, each the midpoint of the ramp's code transition
     model_enob(parameter_file) -> ENOB in bits, from a 1024-conversion coherent sine of
@@ -62,6 +63,7 @@ class Stimulus:
     trim: int = 16
     period_ns: float = PERIOD_NS
     inputs: list = field(default_factory=list)  # column current at each sampling edge
+    dac_codes: list = None          # test mode: one DAC code for each conversion
 
 
 # STIMULI
@@ -144,6 +146,14 @@ def run_model(parameter_file, stimulus, folder=None):
                    f"+stimulus={stimulus_file}", f"+codes={codes_file}",
                    f"+conversions={stimulus.conversions}", f"+trim={stimulus.trim}",
                    f"+period_ns={stimulus.period_ns}"]
+        if stimulus.dac_codes is not None:
+            if len(stimulus.dac_codes) != stimulus.conversions:
+                raise ModelError(f"{len(stimulus.dac_codes)} DAC codes for {stimulus.conversions} conversions")
+            if any(not 0 <= code <= 127 for code in stimulus.dac_codes):
+                raise ModelError("a DAC code is outside 0 to 127")
+            dac_file = work / "dac.txt"
+            dac_file.write_text("".join(f"{code}\n" for code in stimulus.dac_codes))
+            command.append(f"+dac={dac_file}")
         try:
             result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL,
                                     capture_output=True, text=True, timeout=600)
@@ -154,6 +164,13 @@ def run_model(parameter_file, stimulus, folder=None):
         if result.returncode != 0 or "FATAL" in log or "ERROR" in log:
             raise ModelError("model run failed: " + (log.splitlines()[0] if log else f"exit {result.returncode}"))
         return read_codes(codes_file, stimulus.conversions)
+
+
+def dac_stimulus(trim=16, column_ua=32.0, last_code=80):
+    """Test mode with the column at column_ua: DAC code n at conversion n, 0 to last_code."""
+    stimulus = sampled(lambda t: column_ua, last_code + 1, trim)
+    stimulus.dac_codes = list(range(last_code + 1))
+    return stimulus
 
 
 # THRESHOLDS

@@ -31,6 +31,10 @@ def quantizer_codes(levels, low=0.0, high=32.0, count=1024, cycles=511):
 IDEAL = [2.0 * k - 1.0 for k in range(1, 16)]
 
 
+def first_codes(codes):
+    return [next((n for n, code in enumerate(codes) if code >= k), None) for k in range(1, 16)]
+
+
 class Enob(unittest.TestCase):
     def test_sine_with_known_noise(self):
         # SINAD of a unit sine with noise of sigma 0.01 is 10 log10(0.5 / 1e-4) = 36.99 dB
@@ -110,6 +114,21 @@ class ModelRuns(unittest.TestCase):
 
     def test_ideal_model_enob(self):
         self.assertAlmostEqual(model_sim.model_enob(case("ideal.params")), 3.69, delta=0.03)
+
+    def test_test_mode_dac_law(self):
+        # first DAC code whose current, n x 0.5 uA x 1.03 - 0.2 uA, exceeds (2k - 1) uA
+        expected = [math.floor((2 * k - 1 + 0.2) / (0.5 * 1.03)) + 1 for k in range(1, 16)]
+        stimulus = model_sim.dac_stimulus()
+        codes = model_sim.run_model(case("dac_known.params"), stimulus)
+        self.assertEqual(first_codes(codes), expected)
+        codes = model_sim.run_model(case("dac_gain_swapped.params"), stimulus)
+        self.assertNotEqual(first_codes(codes), expected)
+
+    def test_bad_dac_codes_fail(self):
+        stimulus = model_sim.dac_stimulus()
+        stimulus.dac_codes = stimulus.dac_codes[:-1]
+        with self.assertRaises(model_sim.ModelError):
+            model_sim.run_model(case("ideal.params"), stimulus)
 
     def test_bad_parameter_files_fail(self):
         for name in ("garbled.params", "missing_key.params", "short_errors.params", "absent.params"):
