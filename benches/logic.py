@@ -27,6 +27,7 @@ BENCHES = {
 }
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
 SIMULATOR_FAULTS = re.compile(r"FATAL|ERROR|error:|warning:", re.IGNORECASE)
+REPORTS = ("FAIL ", "UNKNOWN ")    # the benches' own mismatch lines
 
 
 class BenchError(Exception):
@@ -65,7 +66,7 @@ def read_figures(output, names, log_name):
             if match.group(1) in figures:
                 raise BenchError(f"{log_name}: {match.group(1)} printed twice")
             figures[match.group(1)] = int(match.group(2))
-        elif SIMULATOR_FAULTS.search(line):
+        elif SIMULATOR_FAULTS.search(line) and not line.startswith(REPORTS):
             raise BenchError(f"{log_name}: {line.strip()}")
     missing = [name for name in names if name not in figures]
     if missing:

@@ -29,6 +29,10 @@ class ReadFigures(unittest.TestCase):
         with self.assertRaises(logic.BenchError):
             logic.read_figures(output, NAMES, "case")
 
+    def test_mismatch_lines_are_not_faults(self):
+        output = "FAIL reset in the sweep: dac error at 5\nfailures = 1\nchecks = 9\n"
+        self.assertEqual(logic.read_figures(output, NAMES, "case")["failures"], 1)
+
     def test_figure_printed_twice_fails(self):
         with self.assertRaises(logic.BenchError):
             logic.read_figures("failures = 0\nchecks = 9\nfailures = 3\n", NAMES, "case")
