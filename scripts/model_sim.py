@@ -18,7 +18,6 @@ ModelError.
 """
 import argparse
 import math
-import os
 import subprocess
 import sys
 import tempfile
