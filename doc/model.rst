@@ -90,6 +90,6 @@ set 0.35 ns after the edge before that conversion's own, as the sequencer sets i
 We note that a 0 to 32 uA sine overdrives the top code. Code 15 stands for 30 uA, so the
 quantizer's own full scale is -1 to 31 uA, and the top 1 uA of the sine is clipped. The
 model with every error zero (tests/cases/model/ideal.params) gives 3.69 bits on the 0 to
-32 uA sine and 3.96 bits on a -1 to 31 uA sine (model_enob, run in Icarus). The
-specification's stretch bar of 3.8 bits is therefore out of reach on the 0 to 32 uA sine for
-any model of this quantizer. model_enob takes the sine's span as arguments.
+32 uA sine and 3.96 bits on a -1 to 31 uA sine (model_enob, run in Icarus). A model
+with ideal thresholds at trim 16 therefore misses the specification's stretch bar of 3.8 bits
+on the 0 to 32 uA sine. model_enob takes the sine's span as arguments.
