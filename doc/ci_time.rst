@@ -60,12 +60,71 @@ Command benches
 ---------------
 
 - trim runs at three corners, each at -40, 25 and 105 C (the row's own `at`). Each run
-  takes a search window around T_15 at 25 C and 1.8 V, then windows around T_1 and T_15
-  after and before trim, 34 conversions each at 0.1 LSB plus 6 of warm-up. The
-  specification reports full-scale and zero-scale errors before and after trim, so each
-  window is used. The search window of +-1.5 LSB is narrower than the trim range of
-  +-2 LSB, so a die whose untrimmed error lies between 1.5 and 2 LSB is not found; that is
-  a gap in the bench, not in the trim.
+  takes one untrimmed deck at 25 C and 1.8 V with windows around T_1 and T_15 (1.5 LSB
+  either side, 31 conversions each at 0.1 LSB), which sets the trim code and gives the
+  errors before trim, then one trimmed deck at the run's own temperature and supply with
+  windows around T_1 (1.5 LSB either side) and T_15 (1 LSB either side, 21 conversions).
+  Until commit ff1ee10 a run took up to three decks, with a separate search and an
+  untrimmed window at every temperature: 26 decks and about 1,500 conversions over the
+  nine runs, now 18 decks and about 1,200. The errors before trim are now reported at the
+  trim conditions only, as the production test measures them. The trimmed T_15 window
+  still gives the figure of every die that passes the row (0.75 LSB); a die past 1 LSB
+  fails the bench instead of printing a figure.
 - testmode runs once at tt: the DAC sweep of 81 codes with its three-cycle pipeline, the
   105-bit shift-out that carries the table, 20 conversions after exit, then a whole ramp
   for the thresholds that the table is compared with. Each part feeds a figure.
+
+Where a whole-circuit run spends its time
+-----------------------------------------
+
+We profiled a 12-conversion slice of the ramp deck at tt (ngspice's `rusage all`, the
+extracted array, one core, 2026-12-25). The whole circuit holds 1,766 kit devices: 723 in
+the extracted array (234 of them dummies with every terminal on a rail), 600 in the fifteen
+comparators, 298 in the encoder and 145 in the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Part of the run
+     - Seconds
+     - Note
+   * - subcircuit and parameter expansion
+     - 40 to 60
+     - every kit device is a subcircuit that brings its own copy of the model bins
+   * - netlist parsing
+     - 8 to 12
+     -
+   * - operating point
+     - about 19
+     - dynamic gmin stepping fails, true gmin stepping converges
+   * - transient, per conversion
+     - about 6
+     - 333 time points a conversion, 24% of them rejected, 3.7 iterations each
+
+So each whole-circuit run costs about 1.5 CPU-minutes before its first conversion, and
+the 55 or so whole-circuit runs of CI spend over 70 CPU-minutes there. The expansion
+grows faster than the device count: without the 234 dummies it took 34 s instead of 50 s,
+without the array's 1,219 extracted capacitors 41 s instead of 59 s, and with the
+schematic array (93 devices written with m) 10 s. The time points crowd at the clock's
+edges and at the latches' firing: a conversion has about 17 points in its quiet parts,
+where the 1 ns maximum step sets them, and over 100 within 2 ns of each edge.
+
+The same slice without the encoder (its outputs tied off) took 26 s of transient against
+44 s, with 19% fewer time points: its four flip-flops and their clock inverters switch at
+every edge. The schematic array in place of the extracted one took 30 s.
+
+Solver options tried
+~~~~~~~~~~~~~~~~~~~~
+
+- KLU in place of ngspice's default Sparse solver: the operating point in 9 s instead of
+  19 s and the transient about 6% faster, with the same path through gmin stepping in
+  three runs. Not adopted, since no whole-circuit ramp was run with it.
+- Device bypass (`bypass=1`) with KLU: the transient 1.6 times faster on the slice, but the
+  operating point of the whole ramp deck came out differently from run to run of the same
+  deck. In two signoff runs (tt and ss) it settled with the bias lines far off (vbp at
+  0.21 V, 0.23 A from vddd) and every code wrong, while the same deck run by hand found the
+  right point. Rejected: a bench must give the same figure every time.
+- trtol=3 with KLU and bypass: 31% fewer time points, 9% fewer iterations. trtol=7 with
+  them changed two of the slice's twelve codes next to threshold 1 (design review K3).
+- Gear integration: 45% more time points. Rejected.

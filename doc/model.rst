@@ -93,3 +93,36 @@ model with every error zero (tests/cases/model/ideal.params) gives 3.69 bits on 
 32 uA sine and 3.96 bits on a -1 to 31 uA sine (model_enob, run in Icarus). A model
 with ideal thresholds at trim 16 therefore misses the specification's stretch bar of 3.8 bits
 on the 0 to 32 uA sine. model_enob takes the sine's span as arguments.
+
+Parameters from the block runs
+------------------------------
+
+benches/model.py (the bench `model`) sets the parameters at the corner signoff gives it,
+with the mirror array extracted and the other blocks as schematics. The block runs are
+decks of the project's own benches, run at once:
+
+- the array's DC sweep (benches/array.sp) at trim 16 and trim 31. The fifteen thresholds at
+  trim 16, less (2k - 1) uA, give the offset (their mean) and e_k (the rest). The trim step s
+  is the least-squares fit of T_k(31) - T_k(16) = (2k - 1) uA x 15s.
+- one comparator's trip point (benches/comparator_trip.sp). Its distance from the ideal
+  15 uA is added to the offset, since the array sweep holds the comparator inputs at their
+  reset level and sees no comparator.
+- the input path's small-step delay at 2, 8, 16, 24 and 30 uA (benches/input_step.sp), as
+  the delay table.
+- the same array deck in test mode at DAC codes 0 and 64, each turned into the column
+  current that gives the same difference current at comparator 8. The difference gives the
+  step, and code 0 the DAC offset.
+
+The bench then finds the model's thresholds at trim 8 from a ramp of 0.01 uA a conversion,
+and runs the whole circuit at trim 8 on one window around each of them: 0.3 LSB either
+side at 0.1 LSB a conversion, two conversions between windows that are not read, six of
+warm-up (139 conversions). Each transistor threshold is the midpoint of its window's code
+transition, so it is known to 0.05 LSB. threshold_error_lsb is the largest gap. A
+transistor threshold outside its window fails the bench, since the gap is then over
+0.3 LSB. enob_bits is the model's ENOB on a near-Nyquist sine from 0 to 31 uA, which
+reaches the top of code 15 but does not clip. The parameter file and a table of the
+fifteen gaps are left in the run folder (rhiqcol_model.params, model_summary.txt).
+
+The trim law is taken at 16 and 31 and checked at 8, so a trim bit whose feed is not twice
+the one below it shows up as a gap. The planted fault tests/faults/trim_bit4_feed_half.patch
+draws bit 4's feed with 8 units in both the schematic and the layout, which LVS cannot see.

@@ -137,12 +137,27 @@ them): logic_bench 0 failures in 5621 checks over 7 cases, logic_reset 0 unknown
 Results
 -------
 
-All figures come from the testmode bench (benches/testmode.py) at tt_025C_1v80, on the
-schematic, with trim 16. The bench runs the sequencer in Icarus through d_cosim around the
+All figures come from the testmode bench (benches/testmode.py) at tt_025C_1v80 in the CI
+run of commit 542b6cd, with the mirror array extracted from its layout, the other blocks as
+schematics, and trim 16. The bench runs the sequencer in Icarus through d_cosim around the
 whole circuit and compares each threshold with the one the ramp bench finds on the same
 circuit. Bridge settings are 0.1 ns input delay, 0.35 ns clock to output and 0.5 ns output
 edges, with a 1 kohm source on every driven pin.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
 
-No other corner, no mismatch sample and no extracted layout has been run in test mode.
+   * - Figure
+     - Value
+     - Limit
+   * - threshold_diff_lsb: largest gap between a threshold in the shifted-out table and the
+       same threshold from the ramp
+     - 0.23 LSB
+     - 0.5 LSB (sequencer_thresholds)
+   * - exit_invalid_conversions: codes off the column current in the 20 conversions after
+       test mode is left
+     - 0
+     - none, printed for the record
+
+No other corner and no mismatch sample has been run in test mode.

@@ -1,0 +1,169 @@
+import bisect
+import importlib.util
+import tempfile
+import unittest
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+SCRIPT = HERE.parent / "benches" / "model.py"
+_spec = importlib.util.spec_from_file_location("model_bench", SCRIPT)
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+VDD = 1.8
+IDEAL = [2.0 * k - 1.0 for k in range(1, 16)]
+
+
+def ideal_wave(levels, centers, step_ns=0.5):
+    """Ideal quantizer on the bench's window schedule; its code shows 1 ns after the next edge."""
+    points, _, stop = bench.schedule(centers)
+    times, values = zip(*points)
+
+    def current(t_ns):
+        i = bisect.bisect_right(times, t_ns)
+        if i >= len(times):
+            return values[-1]
+        t0, t1 = times[i - 1], times[i]
+        return values[i - 1] + (values[i] - values[i - 1]) * (t_ns - t0) / (t1 - t0)
+
+    edge_count = int((stop - bench.FIRST_EDGE_NS) / bench.PERIOD_NS) + 1
+    codes = [sum(1 for level in levels if level < current(bench.edge_ns(m))) for m in range(edge_count)]
+    wave = {name: [] for name in ("time", "clk", "d3", "d2", "d1", "d0", "mon")}
+    for i in range(int(stop / step_ns) + 1):
+        t = i * step_ns
+        phase = (t - 10.0) % bench.PERIOD_NS if t >= 10.0 else bench.PERIOD_NS
+        clk = VDD * max(0.0, min(phase / 0.5, 1.0, (13.0 - phase) / 0.5))
+        shown = max((m for m in range(edge_count) if bench.edge_ns(m + 1) + 1.0 <= t), default=None)
+        code = codes[shown] if shown is not None else 0
+        wave["time"].append(t * 1e-9)
+        wave["clk"].append(clk)
+        for bit, name in zip((3, 2, 1, 0), ("d3", "d2", "d1", "d0")):
+            wave[name].append(VDD * (code >> bit & 1))
+        wave["mon"].append(current(t))
+    return wave
+
+
+def write_wave(path, wave):
+    with open(path, "w") as out:
+        out.write(" time v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)\n")
+        for row in zip(*wave.values()):
+            out.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+class Windows(unittest.TestCase):
+    def test_schedule(self):
+        points, windows, stop = bench.schedule([1.0, 3.0])
+        self.assertEqual(windows, [(6, 12), (14, 20)])
+        expected = [(0.0, 0.4), (bench.edge_ns(6), 0.4), (bench.edge_ns(12), 1.6),
+                    (bench.edge_ns(14), 2.4), (bench.edge_ns(20), 3.6)]
+        self.assertEqual(len(points), len(expected))
+        for (t, value), (t_want, value_want) in zip(points, expected):
+            self.assertAlmostEqual(t, t_want)
+            self.assertAlmostEqual(value, value_want)
+        self.assertGreater(stop, bench.edge_ns(21))
+
+    def test_known_levels(self):
+        # The model says 1.0 and 3.0 uA; the circuit sits 0.13 uA high and 0.25 uA low
+        centers = [1.0, 3.0]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "windows.txt"
+            write_wave(path, ideal_wave([1.13, 2.75] + IDEAL[2:], centers))
+            _, windows, _ = bench.schedule(centers)
+            got = bench.window_levels(path, windows, centers)
+        self.assertAlmostEqual(got[0], 1.1, delta=0.01)
+        self.assertAlmostEqual(got[1], 2.7, delta=0.01)
+
+    def test_level_outside_window_fails(self):
+        centers = [1.0, 3.0]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "windows.txt"
+            write_wave(path, ideal_wave([1.0, 3.75] + IDEAL[2:], centers))
+            _, windows, _ = bench.schedule(centers)
+            with self.assertRaisesRegex(bench.BenchError, "threshold 2 lies more than 0.3 LSB"):
+                bench.window_levels(path, windows, centers)
+
+    def test_short_missing_and_garbled_files_fail(self):
+        centers = [1.0, 3.0]
+        _, windows, _ = bench.schedule(centers)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "windows.txt"
+            wave = ideal_wave(IDEAL, centers)
+            write_wave(path, {name: values[:len(values) // 2] for name, values in wave.items()})
+            with self.assertRaisesRegex(bench.BenchError, "the windows need"):
+                bench.window_levels(path, windows, centers)
+            path.write_text(" time v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)\n0 0 0 0 0 0 x\n1 0 0 0 0 0 0\n")
+            with self.assertRaises(bench.BenchError):
+                bench.window_levels(path, windows, centers)
+            with self.assertRaises(bench.BenchError):
+                bench.window_levels(Path(folder) / "absent.txt", windows, centers)
+
+
+class Parameters(unittest.TestCase):
+    def test_trim_step(self):
+        mid = [level * 1.01 for level in IDEAL]
+        fit = [level * (1.01 + 15 / 116) for level in IDEAL]
+        self.assertAlmostEqual(bench.trim_step(mid, fit), 1 / 116, places=9)
+        self.assertAlmostEqual(bench.trim_step(fit, mid), -1 / 116, places=9)
+
+    def test_offset_errors_and_dac(self):
+        levels = [level + 0.3 for level in IDEAL]
+        levels[4] += 0.2
+        values = bench.parameters(levels, -0.1, 1 / 116, [(2.0, 9.0), (30.0, 7.0)], [0.05, 32.45])
+        self.assertAlmostEqual(values["offset_ua"][0], 0.3 + 0.2 / 15 - 0.1)
+        self.assertAlmostEqual(values["error_ua"][4], 0.2 - 0.2 / 15)
+        self.assertAlmostEqual(values["error_ua"][0], -0.2 / 15)
+        self.assertAlmostEqual(values["dac_gain_error"][0], (32.4 / 64) / 0.5 - 1)
+        self.assertAlmostEqual(values["dac_offset_ua"][0], 0.05)
+        text = bench.parameter_text(values, "tt")
+        self.assertIn("delay_ns 2 9.0000\ndelay_ns 30 7.0000\n", text)
+
+    def test_equivalent_column_current(self):
+        sweep = {"sweep": [-6e-6 + 2e-6 * i for i in range(23)]}
+        sweep["in8"] = [15e-6 - x for x in sweep["sweep"]]
+        self.assertAlmostEqual(bench.equivalent_column_ua(sweep, "in8", -17e-6), 32.0, places=6)
+        self.assertAlmostEqual(bench.equivalent_column_ua(sweep, "in8", 14.5e-6), 0.5, places=6)
+        with self.assertRaises(bench.BenchError):
+            bench.equivalent_column_ua(sweep, "in8", -25e-6)
+
+    def test_delay_table(self):
+        text = "".join(f"delay_{int(c)}ua_ns = {9 - c / 10:.2f}\n" for c in bench.DELAY_CURRENTS_UA)
+        self.assertEqual(bench.delay_table(text)[0], (2.0, 8.8))
+        with self.assertRaisesRegex(bench.BenchError, "expected"):
+            bench.delay_table(text.replace("delay_16ua_ns", "delay at 16 uA not measured"))
+
+
+class Decks(unittest.TestCase):
+    ARRAY = ("title\n.include ../spice/ref_bias.sp\n.include ../spice/mirror_array.sp\n"
+             "Rt4 hi trim4 1k\nRt3 trim3 0 1k\nRt2 trim2 0 1k\nRt1 trim1 0 1k\nRt0 trim0 0 1k\n"
+             "Rte test 0 1k\n" + "".join(f"Rd{b} dac{b} 0 1k\n" for b in range(6, -1, -1))
+             + ".control\ndc Ipix -6u 38u 2u\nwrdata array.txt i(vin1)\n.endc\n")
+
+    def test_retarget(self):
+        text = bench.retarget(self.ARRAY, "/h.spice", "/n.spice", ".include /o.sp\n", ".subckt rhiqcol\n.ends")
+        self.assertEqual(text.splitlines()[:4], ["title", ".include /h.spice", ".include /n.spice", ".include /o.sp"])
+        self.assertNotIn("../spice", text)
+        self.assertNotIn("subckt rhiqcol", text)
+        top = bench.retarget("t\n.include ../spice/rhiqcol.sp\n", "/h", "/n", "", ".subckt rhiqcol\n.ends")
+        self.assertIn(".subckt rhiqcol", top)
+        with self.assertRaises(bench.BenchError):
+            bench.retarget("t\n.include other.sp\n", "/h", "/n", "", "")
+
+    def test_pins_and_operating_point(self):
+        text = bench.pins(self.ARRAY, trim=8, test=1, dac=64)
+        self.assertIn("Rt3 hi trim3 1k", text)
+        self.assertIn("Rt4 trim4 0 1k", text)
+        self.assertIn("Rte hi test 1k", text)
+        self.assertIn("Rd6 hi dac6 1k", text)
+        self.assertIn("Rd0 dac0 0 1k", text)
+        op = bench.operating_point(text, "vin8")
+        self.assertIn("op\nprint i(vin8)", op)
+        self.assertNotIn("dc Ipix", op)
+        with self.assertRaises(bench.BenchError):
+            bench.pins(self.ARRAY.replace("Rt2 trim2 0 1k\n", ""))
+        with self.assertRaises(bench.BenchError):
+            bench.printed_current("i(vin8) = 1e-6\ni(vin8) = 2e-6\n", "vin8")
+        self.assertEqual(bench.printed_current("i(vin8) = -2.5e-05\n", "vin8"), -2.5e-05)
+
+
+if __name__ == "__main__":
+    unittest.main()
