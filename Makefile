@@ -8,7 +8,7 @@ CONFIG := signoff/rhiqcol.toml
 CORNER ?= tt_025C_1v80
 RUN := build/signoff/rhiqcol.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl signoff ramp plot headroom mismatch30 comparator30 clean
+.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl flow signoff ramp plot headroom mismatch30 comparator30 clean
 
 all: netlists tests
 
@@ -41,6 +41,11 @@ test-rtl:
 	iverilog -g2012 -Wall -o build/rtl/sequencer_tb.vvp rtl/rhiqcol_sequencer.sv tests/sequencer_tb.sv
 	vvp -n build/rtl/sequencer_tb.vvp | tee build/rtl/sequencer_tb.log
 	grep -q '^failures = 0$$' build/rtl/sequencer_tb.log
+
+# SEQUENCER FLOW: the stock OpenROAD flow into build/flow, then its figures
+flow:
+	flow/run_flow.sh
+	$(PYTHON) scripts/flow_report.py build/flow
 
 # SIGN-OFF
 signoff:
