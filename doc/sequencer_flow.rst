@@ -46,8 +46,9 @@ Results
 
 All figures come from one run of
 `signoff sim signoff/rhiqcol.toml logic_flow --corner tt_025C_1v80 --samples 0 -j 1`
-on the routed layout, with parasitics extracted by the flow's OpenRCX. A second run by
-`make flow` gave the same figures.
+at commit e7378a7, on the routed layout, with parasitics extracted by the flow's OpenRCX.
+Two earlier runs, with the same constraints and comments that differed, gave the same
+figures.
 
 ======================  ==========  ==========  =============================================
 Figure                  Limit       Result      Worst path
@@ -90,8 +91,8 @@ unless clk is stopped at the sequencer. The power bench does not include the seq
 Run time
 --------
 
-The signoff sim run above took 3 min 5 s of wall time and 3.1 CPU-minutes (176 s user,
-10 s system) on this machine. Pin access and detailed routing take about three quarters of
+The signoff sim run above took 3 min 6 s of wall time and 3.1 CPU-minutes (177 s user,
+11 s system) on this machine. Pin access and detailed routing take about three quarters of
 it. The flow runs on one thread, so a 2-core machine adds the same 3 CPU-minutes to CI.
 
 What was not run
