@@ -41,6 +41,9 @@ The code bounds are assumed. The encoder's clock to output has not been simulate
 purpose, so both numbers must be checked once the quantizer and the sequencer share a top
 level. Inputs are driven by a buf_2.
 
+rst_n is timed as a tester pin on clk, with recovery and removal checks. The RTL has no
+reset synchroniser, so a reset released without regard to clk would need one.
+
 Results
 -------
 

@@ -103,6 +103,11 @@ Set-up and the tests (the measurement code, the bench scripts and the sequencer)
 
     bash .ci/setup && make tests
 
+The sequencer through the stock OpenROAD flow, with its route violations and its worst
+slack at the slow and fast corners (about 3 CPU-minutes, into build/flow):
+
+    make flow
+
 CI (.ci/run) runs the tests, draws the mirror array (`make layout`) and then `signoff run`
 on every configuration in signoff/. The whole circuit simulates the array extracted from
 that layout, so `make layout` must come before any `signoff sim`.
