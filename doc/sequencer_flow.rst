@@ -57,7 +57,7 @@ figures.
 Figure                  Limit       Result      Worst path
 ======================  ==========  ==========  =============================================
 route_violations        0           0           detailed route clean after 4 iterations
-slack_slow_ns           0 ns        0.2186 ns   removal, rst_n to the reset pin of dac[5]
+slack_slow_ns           0 ns        0.2186 ns   removal, rst_n to the dac[5] register
 slack_fast_ns           0 ns        0.1899 ns   hold, tdo register to itself
 ======================  ==========  ==========  =============================================
 
@@ -83,8 +83,7 @@ vias                                   4785
 
 Yosys reports no latch and no problem in its check. OpenSTA's check_setup finds no
 unconstrained endpoint and no unclocked register, and no slew, load or fanout limit is
-broken. The detailed router's antenna check and
-the global router's both report 0 violations.
+broken. The antenna checks after global and detailed routing both report 0 violations.
 
 The flow's vectorless power estimate is 0.46 mW at slow and 0.66 mW at fast, about 42% of
 it in the clock tree. It assumes the flow's default switching activity. Because the
@@ -96,7 +95,8 @@ Run time
 
 The signoff sim run above took 3 min 6 s of wall time and 3.1 CPU-minutes (177 s user,
 11 s system) on this machine. Pin access and detailed routing take about three quarters of
-it. The flow runs on one thread, so a 2-core machine adds the same 3 CPU-minutes to CI.
+it. The flow runs on one thread, so it adds about 3 CPU-minutes to CI on any number of
+cores.
 
 What was not run
 ----------------
