@@ -1,3 +1,13 @@
+# EXTRACTION PER CORNER
+# The flow extracts once with the platform's nominal rules. Each corner is extracted again
+# with the kit's own rules, maximum RC at slow and minimum RC at fast, before it is timed.
+set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A
+foreach {corner model} {slow max fast min} {
+  extract_parasitics -ext_model_file $rules.$model.calibre
+  write_spef $::env(RESULTS_DIR)/6_final_$corner.spef
+  read_spef -corner $corner $::env(RESULTS_DIR)/6_final_$corner.spef
+}
+
 # WORST SLACK PER CORNER
 set slack_report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
 foreach corner $::env(CORNERS) {

@@ -117,11 +117,20 @@ def check_derate(path):
         raise ReportError(f"{path}: derate {derate['early']} and {derate['late']} is weaker than 5%")
 
 
+def check_extracted(results):
+    for corner in CORNERS:
+        lines = read_lines(results / f"6_final_{corner}.spef")
+        if not lines or not lines[0].startswith("*SPEF"):
+            raise ReportError(f"{results}: no parasitics of the {corner} corner")
+
+
 # FIGURES
 def figures(work):
     tail = Path(PLATFORM) / DESIGN / VARIANT
     reports = Path(work) / "reports" / tail
-    check_derate(Path(work) / "results" / tail / "6_final.sdc")
+    results = Path(work) / "results" / tail
+    check_derate(results / "6_final.sdc")
+    check_extracted(results)
     result = {"route_violations": route_violations(reports / "5_route_drc.rpt",
                                                    Path(work) / "logs" / tail / "5_2_route.log")}
     for corner, slack in corner_slack(reports / "6_corner_slack.rpt").items():

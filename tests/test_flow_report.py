@@ -14,11 +14,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 TAIL = Path("sky130hd") / "rhiqcol_sequencer" / "base"
 
 
-def work_tree(root, drc="flow_drc_two.rpt", log="flow_route.log",
-              slack="flow_slack_known.rpt", sdc="flow_sdc_derate.sdc"):
+def work_tree(root, drc="flow_drc_two.rpt", log="flow_route.log", slack="flow_slack_known.rpt",
+              sdc="flow_sdc_derate.sdc", slow_spef="flow_corner.spef", fast_spef="flow_corner.spef"):
     files = {"reports": [(drc, "5_route_drc.rpt"), (slack, "6_corner_slack.rpt")],
              "logs": [(log, "5_2_route.log")],
-             "results": [(sdc, "6_final.sdc")]}
+             "results": [(sdc, "6_final.sdc"), (slow_spef, "6_final_slow.spef"),
+                         (fast_spef, "6_final_fast.spef")]}
     for folder, pairs in files.items():
         target = Path(root) / folder / TAIL
         target.mkdir(parents=True)
@@ -118,7 +119,9 @@ class Command(unittest.TestCase):
         trees = {"missing slack report": {"slack": None},
                  "garbled slack": {"slack": "flow_slack_garbled.rpt"},
                  "missing route log": {"log": None},
-                 "weak derate": {"sdc": "flow_sdc_weak_derate.sdc"}}
+                 "weak derate": {"sdc": "flow_sdc_weak_derate.sdc"},
+                 "no fast corner parasitics": {"fast_spef": None},
+                 "slow parasitics not a SPEF": {"slow_spef": "flow_slack_known.rpt"}}
         for label, change in trees.items():
             with self.subTest(label), tempfile.TemporaryDirectory() as folder:
                 result = self.run_script(work_tree(folder, **change))
