@@ -26,6 +26,11 @@ The clock is 25 ns (40 MHz) with 0.1 ns of uncertainty. Every cell and net delay
 by 5%, early by 0.95 and late by 1.05, and the flow holds 0.1 ns of hold margin. The core is
 sized for 40% utilisation, with one thread for every step.
 
+The flow extracts the routed block once, with the platform's nominal OpenRCX rules. A hook
+after its final report (flow/corner_slack.tcl) extracts it again with the PDK's own rules,
+maximum RC for the slow corner and minimum RC for the fast one, and times each corner on
+its own parasitics. The figures below come from that second extraction.
+
 The port delays count from the clock at the clk pin.
 
 ==============  ==========  ==========  =================================================
@@ -49,20 +54,19 @@ Results
 
 All figures come from one run of
 `signoff sim signoff/rhiqcol.toml logic_flow --corner tt_025C_1v80 --samples 0 -j 1`
-at commit e7378a7, on the routed layout, with parasitics extracted by the flow's OpenRCX.
-Two earlier runs, with the same constraints and comments that differed, gave the same
-figures.
+at commit 319a0aa, on the routed and extracted layout.
 
 ======================  ==========  ==========  =============================================
 Figure                  Limit       Result      Worst path
 ======================  ==========  ==========  =============================================
 route_violations        0           0           detailed route clean after 4 iterations
-slack_slow_ns           0 ns        0.2186 ns   removal, rst_n to the dac[5] register
-slack_fast_ns           0 ns        0.1899 ns   hold, tdo register to itself
+slack_slow_ns           0 ns        0.1908 ns   removal, rst_n to the dac[5] register
+slack_fast_ns           0 ns        0.1904 ns   hold, tdo register to itself
 ======================  ==========  ==========  =============================================
 
-Setup has a wide margin at both corners: 15.82 ns at slow and 18.65 ns at fast, with start
-to count[4] the longest path. Hold and removal bind at both corners. The flow added 38
+Setup has a wide margin at both corners: 15.80 ns at slow and 18.66 ns at fast, with start
+to count[4] the longest path. With the nominal extraction for both corners the worst slack
+was 0.2186 ns at slow and 0.1899 ns at fast (earlier runs, same layout). Hold and removal bind at both corners. The flow added 38
 buffers: 16 at the ports, 20 in its repair of slew, load and fanout after placement, and 2
 delay cells for hold (on rst_n and start).
 
@@ -93,8 +97,8 @@ unless clk is stopped at the sequencer. The power bench does not include the seq
 Run time
 --------
 
-The signoff sim run above took 3 min 6 s of wall time and 3.1 CPU-minutes (177 s user,
-11 s system) on this machine. Pin access and detailed routing take about three quarters of
+The signoff sim run above took 3 min 8 s of wall time and 3.1 CPU-minutes (179 s user,
+10 s system) on this machine. Pin access and detailed routing take about three quarters of
 it. The flow runs on one thread, so it adds about 3 CPU-minutes to CI on any number of
 cores.
 
@@ -102,8 +106,6 @@ What was not run
 ----------------
 
 - The typical corner is not timed.
-- One extraction corner serves both timing corners (the platform's OpenRCX rules). Sign-off's
-  own block timing would use maximum RC at slow and minimum RC at fast.
 - No LVS and no KLayout DRC of the GDS were run. The route count is the detailed router's own
   DRC.
 - The sequencer is not placed with the quantizer, and its ports are timed against the

@@ -55,7 +55,7 @@ and comparator are in doc/design_review.rst; neither's findings are mended yet.
 | sine_60msps (stretch) | 0 code errors | 10 of 100, aperture 10.0 ns: not met | sine60, tt |
 | sequencer_thresholds | 0.5 LSB | 0.23 LSB, 0 invalid conversions after exit | testmode, tt |
 | logic_routed | 0 violations | 0 (signoff sim, not the CI run) | logic_flow |
-| logic_slack_slow, logic_slack_fast | 0 ns | 0.219 ns and 0.190 ns, routed and extracted, 5% derate (signoff sim, not the CI run) | logic_flow |
+| logic_slack_slow, logic_slack_fast | 0 ns | 0.191 ns and 0.190 ns, routed and extracted, 5% derate (signoff sim, not the CI run) | logic_flow |
 | conversion_random (own row) | 0 code errors | tt 5, ss 16, ff 18: **not met** | random |
 | input_settling (own row) | 20 ns | 31.6, 32.1, 36.1 ns: **not met** | input_step |
 | input_delay_spread (own row) | 0.8 ns | 3.71, 3.59, 3.95 ns: **not met** | input_step |
