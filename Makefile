@@ -8,7 +8,7 @@ CONFIG := signoff/rhiqcol.toml
 CORNER ?= tt_025C_1v80
 RUN := build/signoff/rhiqcol.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl logic signoff ramp plot headroom mismatch30 comparator30 clean
+.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl logic flow signoff ramp plot headroom mismatch30 comparator30 clean
 
 all: netlists tests
 
@@ -49,6 +49,11 @@ logic:
 	$(PYTHON) benches/logic.py reset | tee build/logic/reset.txt
 	grep -q '^failures = 0$$' build/logic/bench.txt
 	grep -q '^unknown_outputs = 0$$' build/logic/reset.txt
+
+# SEQUENCER FLOW: the stock OpenROAD flow into build/flow, then its figures
+flow:
+	flow/run_flow.sh
+	$(PYTHON) scripts/flow_report.py build/flow
 
 # SIGN-OFF
 signoff:
