@@ -54,6 +54,8 @@ and comparator are in doc/design_review.rst; neither's findings are mended yet.
 | trim_full_scale | 0.75 LSB | 0.05 to 0.15 LSB after trim, at each corner at -40, 25 and 105 C | trim |
 | sine_60msps (stretch) | 0 code errors | 10 of 100, aperture 10.0 ns: not met | sine60, tt |
 | sequencer_thresholds | 0.5 LSB | 0.23 LSB, 0 invalid conversions after exit | testmode, tt |
+| logic_routed | 0 violations | 0 (signoff sim, not the CI run) | logic_flow |
+| logic_slack_slow, logic_slack_fast | 0 ns | 0.191 ns and 0.190 ns, routed and extracted, 5% derate (signoff sim, not the CI run) | logic_flow |
 | conversion_random (own row) | 0 code errors | tt 5, ss 16, ff 18: **not met** | random |
 | input_settling (own row) | 20 ns | 31.6, 32.1, 36.1 ns: **not met** | input_step |
 | input_delay_spread (own row) | 0.8 ns | 3.71, 3.59, 3.95 ns: **not met** | input_step |
@@ -76,6 +78,7 @@ doc/mirror_array.png, and the plot of the typical ramp in doc/ramp_tt_025C_1v80.
 | layout/ | the mirror array's layout script for Magic (`make layout` writes build/layout/mirror_array.gds, `make layout-png` its picture doc/mirror_array.png) |
 | rtl/ | test-mode sequencer |
 | model/ | real-number model of the quantizer and the harness that runs it in Icarus (doc/model.rst) |
+| flow/ | the sequencer's run through the stock OpenROAD flow (`make flow`, into build/flow; doc/sequencer_flow.rst) |
 | benches/ | ngspice decks and command benches, one per specification row |
 | scripts/ | netlist generator, conversion measurement (codes, thresholds, DNL, aperture), the model's runner (thresholds, ENOB), trip points, pseudo-random stimulus, CPU table, plots |
 | tests/ | tests of the measurement code and the benches' own scripts, the sequencer's testbench, planted faults |
@@ -89,7 +92,8 @@ The project needs `signoff`, the sign-off command, on PATH. It judges every row 
 specification from the benches here, and only its last line `SIGNOFF PASS` means signed
 off; `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
 It also needs ngspice 45 (with XSPICE d_cosim), Icarus Verilog, Magic, Python 3 with NumPy,
-and the SKY130 kit under PDK_ROOT. The plot needs matplotlib.
+and the SKY130 kit under PDK_ROOT. The sequencer's flow needs Yosys, OpenROAD and the
+stock OpenROAD flow scripts under FLOW_HOME (platform sky130hd). The plot needs matplotlib.
 
 ## Commands
 
@@ -105,6 +109,11 @@ Set-up and the tests (the measurement code, the bench scripts and the sequencer)
 The sequencer's bench around the model and its reset test (doc/test_mode.rst, Logic bench):
 
     make logic
+
+The sequencer through the stock OpenROAD flow, with its route violations and its worst
+slack at the slow and fast corners (about 3 CPU-minutes, into build/flow):
+
+    make flow
 
 CI (.ci/run) runs the tests, draws the mirror array (`make layout`) and then `signoff run`
 on every configuration in signoff/. The whole circuit simulates the array extracted from
