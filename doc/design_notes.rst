@@ -452,3 +452,28 @@ Benches
   threshold 1 and gave no figure. It now sweeps from -6 to 38 uA. The same offset gives
   up to 1.05 LSB of threshold error in the whole-circuit mismatch ramps (design review,
   I2).
+- Device bypass with KLU made the ramp 1.6 times faster on a 12-conversion slice, but in
+  the whole ramp at tt and at ss (`signoff sim`) the operating point settled with vbp at
+  0.21 V and 0.23 A drawn from vddd, and every code was wrong. The same deck gave the right
+  point when run again by hand, so the option makes the operating point depend on the run.
+  It was dropped (doc/ci_time.rst).
+- The model bench first took the test DAC's step at codes 0 and 80. Code 80 is 40 uA, past
+  the array deck's column sweep, so the bench could not map it to a column current and
+  stopped. It now uses codes 0 and 64.
+
+Model
+-----
+
+The model bench at tt (`signoff sim`, extracted array, commit debd129) finds thresholds 4
+to 15 within 0.05 LSB of the model at trim 8, the grid of its windows. Thresholds 1, 2 and
+3 sit 0.50, 0.30 and 0.30 uA above it, so the figure is 0.25 LSB against the 0.2 LSB
+limit. The model's offset and errors come from the array's DC sweep with the comparator
+inputs held at 0.9 V, plus one comparator's trip. The comparator alone, with its leg and
+copy set for thresholds 1, 8 and 15, trips 0.13, 0.09 and 0.09 uA low, so the comparator
+is not the cause. The trim bench shows the same rise at 25 C (T_1 at 1.30 uA at trim 16,
+where the DC sweep gives 0.77 uA). What lifts the lowest thresholds is in the input path
+and the array in operation at low column current, where the master's gate loop is
+slowest; this has not been traced further. The model's ENOB on a 0 to 31 uA sine near
+Nyquist is 2.55 bits at tt, because the delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA)
+turns the slope of the sine into an error of several LSB, as the sine bench sees on the
+transistors.
