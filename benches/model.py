@@ -36,6 +36,7 @@ DAC_CODES = (0, 64)             # 0 and 32 uA, inside the array deck's column sw
 DAC_NOMINAL_UA = 0.5
 COMPARATOR_IDEAL_UA = 15.0      # comparator 8 of comparator_trip.sp
 COMPARATOR_SKIP = 10
+DITHER_BAND_UA = 0.1            # 0.05 LSB
 DELAY_CURRENTS_UA = (2.0, 8.0, 16.0, 24.0, 30.0)  # input_step's small steps
 SWEEP_POINTS = 23               # array.sp: -6 to 38 uA in 2 uA steps
 
@@ -166,6 +167,25 @@ def equivalent_column_ua(wave, probe, current):
         if (a - current) * (b - current) <= 0 and a != b:
             return 1e6 * (sweep[i - 1] + (sweep[i] - sweep[i - 1]) * (current - a) / (b - a))
     raise BenchError(f"{probe} current {current:.4g} A lies outside the column sweep")
+
+
+def comparator_trip(inputs, bits, skip=COMPARATOR_SKIP, band_ua=DITHER_BAND_UA):
+    """Trip point of the slow ramp, in uA. Near the trip point the comparator may go back and
+    forth over a few conversions (at ss, -40 C it did over 0.02 uA); within band_ua the
+    middle of that band is taken."""
+    inputs, bits = inputs[skip:], bits[skip:]
+    if any(bit is None for bit in bits):
+        raise BenchError("comparator_trip: t is between the rails at a read")
+    if 1 not in bits or 0 not in bits:
+        raise BenchError("comparator_trip: the ramp never crosses the trip point")
+    if any(b <= a for a, b in zip(inputs, inputs[1:])):
+        raise BenchError("comparator_trip: the input does not rise at every conversion")
+    first_high = inputs[bits.index(1)]
+    last_low = inputs[len(bits) - 1 - bits[::-1].index(0)]
+    if last_low - first_high > band_ua:
+        raise BenchError(f"comparator_trip: decisions go back and forth from {first_high:.4f} "
+                         f"to {last_low:.4f} uA, wider than {band_ua:g} uA")
+    return 0.5 * (first_high + last_low)
 
 
 def trim_step(levels_mid, levels_fit, code=TRIM_FIT):
@@ -346,9 +366,9 @@ def measure_corner(env):
     levels_fit, _ = array_levels(folder / f"array_trim{TRIM_FIT}.txt")
     try:
         inputs, bits = trip_point.decisions(trip_point.parse_file(str(folder / "comparator_trip.txt")))
-        trip, _ = trip_point.trip_point(inputs, bits, COMPARATOR_SKIP)
     except trip_point.TripError as error:
         raise BenchError(f"comparator_trip: {error}")
+    trip = comparator_trip(inputs, bits)
     dac = [equivalent_column_ua(sweep, "in8", printed_current(outputs[f"dac{code}"], "vin8")) for code in DAC_CODES]
     values = parameters(levels_mid, trip - COMPARATOR_IDEAL_UA, trim_step(levels_mid, levels_fit),
                         delay_table(outputs["input_step"]), dac)

@@ -125,6 +125,28 @@ class Parameters(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.equivalent_column_ua(sweep, "in8", -25e-6)
 
+    def test_comparator_trip(self):
+        inputs = [14.0 + 0.02 * n for n in range(100)]
+        skip = [0] * bench.COMPARATOR_SKIP
+        ramp = skip + inputs
+        clean = skip + [1 if x > 15.05 else 0 for x in inputs]
+        self.assertAlmostEqual(bench.comparator_trip(ramp, clean), 15.05, delta=0.011)
+        low = skip + [1 if x > 14.71 else 0 for x in inputs]
+        self.assertAlmostEqual(bench.comparator_trip(ramp, low), 14.71, delta=0.011)
+        dither = list(clean)
+        dither[bench.COMPARATOR_SKIP + 54] = 0  # low again at 15.08 after high at 15.06
+        self.assertAlmostEqual(bench.comparator_trip(ramp, dither), 15.07, delta=0.011)
+        wide = list(clean)
+        wide[bench.COMPARATOR_SKIP + 60] = 0
+        with self.assertRaisesRegex(bench.BenchError, "wider than"):
+            bench.comparator_trip(ramp, wide)
+        undecided = list(clean)
+        undecided[bench.COMPARATOR_SKIP + 80] = None
+        with self.assertRaises(bench.BenchError):
+            bench.comparator_trip(ramp, undecided)
+        with self.assertRaises(bench.BenchError):
+            bench.comparator_trip(ramp, skip + [0] * 100)
+
     def test_delay_table(self):
         text = "".join(f"delay_{int(c)}ua_ns = {9 - c / 10:.2f}\n" for c in bench.DELAY_CURRENTS_UA)
         self.assertEqual(bench.delay_table(text)[0], (2.0, 8.8))
