@@ -467,7 +467,11 @@ Model
 The model bench at tt (`signoff sim`, extracted array, commit debd129) finds thresholds 4
 to 15 within 0.05 LSB of the model at trim 8, the grid of its windows. Thresholds 1, 2 and
 3 sit 0.50, 0.30 and 0.30 uA above it, so the figure is 0.25 LSB against the 0.2 LSB
-limit. The model's offset and errors come from the array's DC sweep with the comparator
+limit. At ss (commit d05820f) the low thresholds sit up to 0.50 uA above and thresholds 12
+to 15 0.30 uA below the model, and at ff thresholds 1 and 2 sit 0.30 uA above and 12 to 15
+0.50 uA below: 0.25 LSB at both. Holding the comparator inputs at 0.7 V in the DC sweep
+instead of 0.9 V (the comparator's reset level is 0.74 V at tt) moves the thresholds by at
+most 0.03 uA. The model's offset and errors come from the array's DC sweep with the comparator
 inputs held at 0.9 V, plus one comparator's trip. The comparator alone, with its leg and
 copy set for thresholds 1, 8 and 15, trips 0.13, 0.09 and 0.09 uA low, so the comparator
 is not the cause. The trim bench shows the same rise at 25 C (T_1 at 1.30 uA at trim 16,
