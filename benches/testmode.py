@@ -280,9 +280,10 @@ Rtest test_o test 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {' '.join(WAVE_NAMES[1:])}
+save {' '.join(WAVE_NAMES[1:])} start {dac}
 tran {ns(TIME_STEP)} {ns(stop)} 0 {ns(MAX_STEP)}
 wrdata testmode.txt {' '.join(WAVE_NAMES[1:])}
+wrdata testmode_drive.txt start {dac}
 .endc
 .end
 """
