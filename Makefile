@@ -8,7 +8,7 @@ CONFIG := signoff/rhiqcol.toml
 CORNER ?= tt_025C_1v80
 RUN := build/signoff/rhiqcol.sim.ramp/spec/ramp/$(CORNER)
 
-.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl signoff ramp plot headroom mismatch30 comparator30 clean
+.PHONY: all netlists check-netlists layout layout-png tests test-measure test-rtl signoff ramp plot headroom mismatch30 comparator30 datasheet-runs datasheet-plots datasheet-html clean
 
 all: netlists tests
 
@@ -74,6 +74,28 @@ TRIP_RUN := build/signoff/rhiqcol.sim.comparator_trip/spec/comparator_trip
 comparator30:
 	$(SIGNOFF) sim $(CONFIG) comparator_trip --corner tt_025C_1v80 --samples 30 -j 2
 	$(PYTHON) scripts/trip_stats.py $(TRIP_RUN)/tt_025C_1v80_sample_*/post.log
+
+# DATASHEET: figures from two runs of their own, drawn into doc/
+DS_RAMP := build/signoff/ds_ramp/spec/ramp/tt_025C_1v80
+DS_TESTMODE := build/signoff/ds_testmode/spec/testmode/tt_025C_1v80
+datasheet-runs: layout
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt_025C_1v80 --samples 0 -j 1 --out build/signoff/ds_ramp
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt_025C_1v80 --samples 0 -j 1 --out build/signoff/ds_testmode
+
+datasheet-plots:
+	@for file in $(DS_RAMP)/ramp.txt $(DS_TESTMODE)/testmode.txt $(DS_TESTMODE)/testmode_drive.txt; do \
+		test -s $$file || { echo "datasheet-plots: $$file is missing, run make datasheet-runs"; exit 1; }; done
+	$(PYTHON) scripts/plot_ramp.py $(DS_RAMP)/ramp.txt doc/transfer_tt.png --dnl doc/dnl_tt.png --label "simulated, array extracted"
+	$(PYTHON) scripts/plot_testmode.py $(DS_TESTMODE) doc/test_mode_timing.png
+	$(PYTHON) scripts/rhiqcol_measure.py ramp $(DS_RAMP)/ramp.txt --expect 170
+	$(PYTHON) scripts/output_timing.py $(DS_RAMP)/ramp.txt
+	@for png in doc/transfer_tt.png doc/dnl_tt.png doc/test_mode_timing.png; do \
+		test $$(stat -c %s $$png) -lt 100000 || { echo "datasheet-plots: $$png is 100 kB or more"; exit 1; }; done
+
+datasheet-html:
+	mkdir -p build/doc
+	cp doc/*.png build/doc/
+	rst2html.py --halt=warning doc/datasheet.rst build/doc/datasheet.html
 
 clean:
 	rm -rf build
