@@ -47,6 +47,18 @@ def draw_bus(axes, times, codes, row, top):
               color="tab:blue", linewidth=0.9)
 
 
+def label_codes(axes, times, codes, row):
+    """Names the code of every stretch that holds for over a tenth of the window."""
+    width = times[-1] - times[0]
+    begin = 0
+    for i in range(1, len(codes) + 1):
+        if i == len(codes) or codes[i] != codes[begin]:
+            if times[i - 1] - times[begin] > 0.1 * width:
+                axes.text(0.5 * (times[begin] + times[i - 1]), row + 0.12 + ROW_HEIGHT * (codes[begin] > 0),
+                          f"code {codes[begin]}", fontsize=7, ha="center")
+            begin = i
+
+
 def draw_rows(axes, rows, times, scale, span):
     first, last = span
     keep = [i for i, t in enumerate(times) if first <= t <= last]
@@ -56,8 +68,7 @@ def draw_rows(axes, rows, times, scale, span):
         part = [values[i] for i in keep]
         if kind == "bus":
             draw_bus(axes, window, part, row, max(max(values), 1))
-            if len(set(part)) == 1:
-                axes.text(window[len(window) // 2], row + 0.12, f"code {part[0]}", fontsize=7, ha="center")
+            label_codes(axes, window, part, row)
         else:
             draw_bit(axes, window, part, row, "0.4" if name == "clk" else "black")
         names.append(name)
@@ -120,10 +131,9 @@ def main(argv):
     for t, name, align in marks:
         whole.axvline(t * 1e6, color="tab:red", linewidth=0.6, linestyle=":")
         whole.text(t * 1e6, len(rows) - 0.05, name, fontsize=7, color="tab:red", ha=align, va="bottom")
-    whole.text(edges[entry_edge + 16 + 80] * 1e6, 2 + ROW_HEIGHT, "80 ", fontsize=7, ha="right", va="center")
 
     # FIRST SHIFTED ENTRIES
-    span = (edges[first_bit] - 3 * period, edges[first_bit] + (ZOOM_ENTRIES * bench.WIDTH + 2) * period)
+    span = (edges[first_bit] - 6 * period, edges[first_bit] + (ZOOM_ENTRIES * bench.WIDTH + 2) * period)
     zoom_rows = [("clk", digital(wave["clk"], level), "bit")] + rows
     draw_rows(zoom, zoom_rows, times, 1e9, span)
     zoom.set_xlabel("time (ns)")

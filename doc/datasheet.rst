@@ -1,0 +1,610 @@
+rhiqcol datasheet
+=================
+
+rhiqcol is a 4-bit current-mode flash quantizer for one column of a line-scan image
+sensor, built from SKY130 nfet_01v8 and pfet_01v8 transistors. It sinks a column current
+of 0 to 32 uA and returns a registered binary code on d[3:0] at 40 MS/s. The LSB is 2 uA
+and threshold k sits at (k - 0.5) x 2 uA. A regulated-cascode input holds the column node
+nearly still, so long column lines need not be charged. A cascode mirror copies the input
+to fifteen clocked current comparators, each of which sees only the difference between its
+copy and its own threshold. A 5-bit pin trim scales all thresholds together, and a 7-bit
+test DAC lets an on-chip sequencer measure every threshold without the pixels.
+
+Block diagram
+-------------
+
+::
+
+                      vdda                                        vddd
+                       |                                           |
+   col --[column switch]--+-- x --[M1, regulated cascode]-- d --[active diode]-- gn
+          [park clamp]    |                                             |
+   test, dac[6:0] --> [test DAC, 0.5 uA units]                          |
+                                                                        v
+   iref --> [ref_bias] --> bias and cascode lines,     [mirror array, drawn]
+                           x and d references          NMOS master and 15 copies of I_B + I_col
+   trim[4:0] ------------------------------------->    PMOS legs of I_B + T_k, k = 1 to 15
+                                                                        |
+                                                        in[1] ... in[15], difference currents
+                                                                        |
+   clk --> [clock driver] -- phi, phid, ck -->          [comparator] x 15
+                                                                        | t[15:1]
+                                                        [encoder, bubble correction,
+                                                         4 flip-flops] --> d[3:0]
+
+T_k = (2k - 1) uA x (100 + n) / 116, where n is the trim code on trim[4:0]. I_B is the
+8 uA standing bias that every copy carries and every leg cancels. Comparator k decides
+t[k] = 1 when the column current exceeds T_k.
+
+Pins
+----
+
+The quantizer (subcircuit rhiqcol in spice/rhiqcol.sp) has these ports, in the order of
+the subcircuit. Currents are positive into the pin.
+
+==========  =========  ======  ====================================================================
+Pin         Direction  Domain  Description
+==========  =========  ======  ====================================================================
+vdda        supply     vdda    analog supply, 1.71 to 1.89 V
+vddd        supply     vddd    logic supply (clock driver, latches, encoder, test DAC switches), same
+                               voltage as vdda on its own rail
+vss         supply     both    common ground
+col         in         analog  column current, 0 to 32 uA sourced into the pin by the pixels; the
+                               pin sits near 1.42 V
+iref        in         analog  reference current, 16 uA into the pin; every bias is taken from it
+clk         in         vddd    conversion clock, 40 MHz; the latches reset while it is low and
+                               decide on its rising edge
+trim4       in         vdda    trim code bit 4 (MSB, 16 feed units); static
+trim3       in         vdda    trim code bit 3 (8 feed units); static
+trim2       in         vdda    trim code bit 2 (4 feed units); static
+trim1       in         vdda    trim code bit 1 (2 feed units); static
+trim0       in         vdda    trim code bit 0 (1 feed unit); static
+test        in         vddd    1 parks the column on its clamp, then opens the column switch and
+                               enables the test DAC; 0 for normal conversion
+dac6        in         vddd    test DAC bit 6 (MSB, 32 uA); ignored while test is 0
+dac5        in         vddd    test DAC bit 5 (16 uA)
+dac4        in         vddd    test DAC bit 4 (8 uA)
+dac3        in         vddd    test DAC bit 3 (4 uA)
+dac2        in         vddd    test DAC bit 2 (2 uA)
+dac1        in         vddd    test DAC bit 1 (1 uA)
+dac0        in         vddd    test DAC bit 0 (LSB, 0.5 uA)
+d3          out        vddd    output code bit 3 (MSB), registered on the rising clock edge
+d2          out        vddd    output code bit 2
+d1          out        vddd    output code bit 1
+d0          out        vddd    output code bit 0 (LSB)
+==========  =========  ======  ====================================================================
+
+The trim pins drive the gates of the trim feed switches in the mirror array directly, so
+they must sit at vss or vdda. The sequencer (rtl/rhiqcol_sequencer.sv) is logic in the
+vddd domain. It exists as RTL only, and its synthesis and layout are not built yet.
+
+============  =========  ======  =================================================================
+Pin           Direction  Domain  Description
+============  =========  ======  =================================================================
+clk           in         vddd    conversion clock, the quantizer's own clk
+rst_n         in         vddd    asynchronous reset, active low
+start         in         vddd    held high for a whole sequence, lowered to leave test mode
+code[3:0]     in         vddd    the quantizer's output d[3:0]
+test          out        vddd    to the quantizer's test pin
+dac[6:0]      out        vddd    to the quantizer's dac pins, 0.5 uA per code
+tdo           out        vddd    threshold table, one bit per clock, MSB first
+done          out        vddd    high once the table is out, until start is lowered
+============  =========  ======  =================================================================
+
+Operating conditions
+--------------------
+
+Every bench drives the quantizer as below, and the electrical figures hold only there.
+
+=====================  ==========================================================================
+Condition              As simulated
+=====================  ==========================================================================
+supply                 vdda = vddd = 1.80 V (tt), 1.71 V (ss), 1.89 V (ff)
+temperature            25 C (tt), -40 C (ss), 105 C (ff); the trim row also at -40, 25 and 105 C
+                       at every corner
+process                SKY130 tt, ss and ff, wiring capacitance high at ss and low at ff
+column                 0 to 32 uA sourced into col through 2 pF to ground and 250 ohm in series
+                       (the ramp runs from -0.9 to 33 uA)
+iref                   16 uA into the pin from an ideal current source
+clk                    40 MHz, 0 V to the supply, 0.5 ns edges, 12.5 ns high, through 1 kohm
+static pins            trim, test and dac tied to a rail through 1 kohm each, trim at n = 16
+output load            50 fF from each of d3 to d0 to ground
+=====================  ==========================================================================
+
+The column node sits at 1.40 to 1.45 V over the corners (headroom bench), so the pixels
+need their own supply above it. Note that iref is the one source that the benches give as
+an ideal current. Its accuracy sets the thresholds directly, and the trim takes out only
+a common gain error.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from the CI run of commit 542b6cd (``signoff run`` on
+signoff/rhiqcol.toml and signoff/mirror_array.toml), whose circuit is that of this commit.
+In every whole-circuit row the mirror array is simulated extracted from its layout
+(capacitance only) and the other blocks are schematics, marked "schematic, array
+extracted". The array's own row is wholly extracted. The rows marked stretch gate nothing.
+A row that is not met is open and stands, with its reason and the attempts made on it, in
+the project's pending list. The figures of rows whose bench is not built yet will be
+filled in from the final CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 14 10 15 15 15 14 10
+
+   * - Row
+     - Limit
+     - Bench
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_105C_1v89
+     - View
+     - Status
+   * - conversion_typical
+     - 0 code errors, typical
+     - ramp
+     - 0 of 170, DNL 0.10 LSB, threshold error 0.11 LSB
+     - (typical only)
+     - (typical only)
+     - schematic, array extracted
+     - met
+   * - conversion_ramp
+     - 0 code errors
+     - ramp
+     - 0
+     - 8, threshold error 0.51 LSB
+     - 0
+     - schematic, array extracted
+     - not met at ss, open
+   * - no_missing_codes
+     - 0 codes
+     - ramp
+     - 0
+     - 0
+     - 0
+     - schematic, array extracted
+     - met
+   * - conversion_sine
+     - 0 code errors
+     - sine
+     - 8, aperture 9.9 ns
+     - 34
+     - 22, one missing code
+     - schematic, array extracted
+     - not met, open
+   * - dnl_mismatch
+     - 0.5 LSB, 8 fixed-seed mismatch samples
+     - ramp
+     - 0.20 to 0.30 LSB
+     - (typical only)
+     - (typical only)
+     - schematic, array extracted
+     - met
+   * - decision_time
+     - 8 ns at 0.5 LSB overdrive
+     - decision
+     - 2.49 to 3.27 ns
+     - comparator 15 3.81 and 4.02 ns, comparators 1 and 8 never toggle
+     - no comparator toggles, no figure
+     - schematic, array extracted
+     - not met, open
+   * - column_swing
+     - 50 mV
+     - colswing
+     - 5.8 mV
+     - 9.5 mV
+     - 2.9 mV
+     - schematic, array extracted
+     - met
+   * - power
+     - 2.5 mW, typical, mid-scale
+     - power
+     - 1.84 mW
+     - (typical only)
+     - (typical only)
+     - schematic, array extracted
+     - met
+   * - rgc_stability
+     - 45 deg minimum
+     - rgc_loop
+     - 89.9 deg
+     - 90.4 deg
+     - 89.7 deg
+     - schematic, array extracted
+     - met
+   * - active_diode_stability
+     - 45 deg minimum
+     - gate_loop
+     - 73.6 deg at 0 uA, 64.7 deg at 40 uA
+     - 73.8, 63.7 deg
+     - 74.6, 67.8 deg
+     - schematic, array extracted
+     - met
+   * - dac_master_stability
+     - 45 deg minimum
+     - dac_loop
+     - 75.2 deg
+     - 71.3 deg
+     - 81.8 deg
+     - schematic, array extracted
+     - met
+   * - input_startup
+     - 0 levels off
+     - startup
+     - 0
+     - 0
+     - 0
+     - schematic, array extracted
+     - met
+   * - trim_full_scale
+     - 0.75 LSB after trim, at -40, 25 and 105 C
+     - trim
+     - 0.05 to 0.15 LSB over all three corners and temperatures
+     - (in the tt cell)
+     - (in the tt cell)
+     - schematic, array extracted
+     - met
+   * - sequencer_thresholds
+     - 0.5 LSB, typical
+     - testmode
+     - 0.23 LSB, 0 invalid conversions after exit
+     - (typical only)
+     - (typical only)
+     - schematic, array extracted
+     - met
+   * - model_thresholds
+     - 0.2 LSB
+     - model
+     - not yet in a CI run
+     - not yet in a CI run
+     - not yet in a CI run
+     - model
+     - bench not built, open
+   * - model_enob (stretch)
+     - 3.8 bits minimum
+     - model
+     - not yet in a CI run
+     - not yet in a CI run
+     - not yet in a CI run
+     - model
+     - bench not built
+   * - sine_60msps (stretch)
+     - 0 code errors at 60 MS/s
+     - sine60
+     - 10 of 100, aperture 10.0 ns
+     - (typical only)
+     - (typical only)
+     - schematic, array extracted
+     - not met
+   * - logic_bench
+     - 0 failures
+     - logic_bench
+     - not yet in a CI run
+     - (one run)
+     - (one run)
+     - model
+     - bench not built, open
+   * - logic_reset
+     - 0 unknown outputs
+     - logic_reset
+     - not yet in a CI run
+     - (one run)
+     - (one run)
+     - RTL
+     - bench not built, open
+   * - logic_routed
+     - 0 violations
+     - logic_flow
+     - not yet in a CI run
+     - (one run)
+     - (one run)
+     - routed layout
+     - flow not built, open
+   * - logic_slack_slow
+     - 0 ns minimum, 5% derate
+     - logic_flow
+     - not yet in a CI run
+     - (one run)
+     - (one run)
+     - routed layout
+     - flow not built, open
+   * - logic_slack_fast
+     - 0 ns minimum, 5% derate
+     - logic_flow
+     - not yet in a CI run
+     - (one run)
+     - (one run)
+     - routed layout
+     - flow not built, open
+   * - conversion_random (own row)
+     - 0 code errors
+     - random
+     - 5
+     - 16
+     - 18
+     - schematic, array extracted
+     - not met, open
+   * - input_settling (own row)
+     - 20 ns
+     - input_step
+     - 31.6 ns
+     - 32.1 ns
+     - 36.1 ns
+     - schematic, array extracted
+     - not met, open
+   * - input_delay_spread (own row)
+     - 0.8 ns
+     - input_step
+     - 3.71 ns
+     - 3.59 ns
+     - 3.95 ns
+     - schematic, array extracted
+     - not met, open
+   * - gate_loop_margin (own row)
+     - 60 deg minimum
+     - gate_loop
+     - 64.7 deg (worst of 0 and 40 uA)
+     - 63.7 deg
+     - 67.8 deg
+     - schematic, array extracted
+     - met
+   * - array_dnl (mirror array alone)
+     - 0.5 LSB, 8 fixed-seed mismatch samples
+     - array
+     - 0.15 to 0.32 LSB
+     - (typical only)
+     - (typical only)
+     - extracted
+     - met
+
+The array's configuration also passes DRC, LVS and its planted layout fault in the same
+run.
+
+Transfer curve and DNL
+----------------------
+
+The transfer curve and DNL below come from one run of the ramp bench made for this
+datasheet: ``signoff sim signoff/rhiqcol.toml ramp --corner tt_025C_1v80 --samples 0 -j 1
+--out build/signoff/ds_ramp`` at commit cd165fa, whose circuit is that of the CI run, with
+the mirror array extracted from build/layout/mirror_array.gds (``make layout``) and the
+other blocks schematic, nominal devices and trim 16. The plots are drawn by
+scripts/plot_ramp.py (``make datasheet-plots``).
+
+The ramp runs from -0.9 to 33 uA in 170 conversions of 0.2 uA (0.1 LSB), so a threshold is
+resolved to 0.1 LSB and the DNL comes in steps of 0.1 LSB. The run converted all 170 inputs
+with no code error and no missing code. The largest DNL is 0.10 LSB and the largest
+threshold error 0.11 LSB, which agrees with the CI run.
+
+.. figure:: transfer_tt.png
+   :width: 70%
+
+   Transfer curve at tt_025C_1v80 (ramp bench, array extracted, run ds_ramp).
+
+.. figure:: dnl_tt.png
+   :width: 70%
+
+   DNL of steps 1 to 14 from the same run. The lines mark the 0.5 LSB limit.
+
+===  ============  ================  ===========
+k    Ideal (uA)    Simulated (uA)    Error (LSB)
+===  ============  ================  ===========
+1    1.0           1.21              +0.10
+2    3.0           3.21              +0.11
+3    5.0           5.22              +0.11
+4    7.0           7.02              +0.01
+5    9.0           9.03              +0.01
+6    11.0          11.04             +0.02
+7    13.0          13.04             +0.02
+8    15.0          15.05             +0.02
+9    17.0          17.05             +0.03
+10   19.0          18.86             -0.07
+11   21.0          20.86             -0.07
+12   23.0          22.87             -0.06
+13   25.0          24.88             -0.06
+14   27.0          26.88             -0.06
+15   29.0          29.09             +0.04
+===  ============  ================  ===========
+
+The zero-scale error is thus +0.10 LSB and the full-scale error +0.04 LSB at trim 16 on
+nominal devices. With mismatch the offset common to all thresholds reaches 1.05 LSB in the
+CI run's eight samples, which the trim takes out only as far as it is a gain error.
+
+Output timing and latency
+-------------------------
+
+The latches sample on the rising edge of clk and the encoder's flip-flops register the
+code on the next rising edge. The code of the conversion sampled at rising edge n is
+therefore on d[3:0] from just after rising edge n + 1 until just after edge n + 2, one clock
+period of latency.
+
+In the ramp run above (ds_ramp, tt_025C_1v80, 50 fF on each output) every one of the 26
+transitions of d[3:0] came 0.64 to 0.69 ns after the rising edge of clk, both taken at half
+the supply at the pins (scripts/output_timing.py). The outputs then hold for the rest of the
+period. A receiver clocked by the same clk can take d on the next rising edge if its hold
+time, with its clock skew, stays under 0.64 ns, and otherwise on the falling edge, which
+leaves about 11.8 ns either side. The delay was measured at tt only. The ss and ff corners
+have not been run for it, and the delay will be longer at ss.
+
+The current that a conversion sees is not the column current at the clock edge. The input
+path delays it by 6.7 to 10.6 ns at tt, more at low current (input_step bench, CI run), and
+the sine bench's fitted aperture is 9.9 ns. A column current must also hold still for about
+32 to 36 ns after a full-scale step before it converts right (see the last section).
+
+Test mode
+---------
+
+In test mode the column is parked on its clamp and the test DAC feeds x in its place, so
+the quantizer converts a known current. The sequencer steps the DAC from code 0 to 80 in
+0.5 uA steps (a quarter LSB), notes for each threshold the first code whose conversion
+reaches it, and shifts the table out on tdo.
+
+Clocks are counted from the rising edge that first sees start high (edge 0), and every
+output changes just after the edge given.
+
+================  ===================  ===========================================================
+Step              Edges                What happens
+================  ===================  ===========================================================
+entry             0                    test rises, dac stays at 0
+settle            1 to 16              the column switch-over settles with dac at 0
+sweep             16 to 96             dac = edge - 16, so code 80 is set after edge 96
+last decision     99                   the code for dac 80 is read, dac is back at 0
+shift             100 to 204           tdo carries bit n of the table after edge 100 + n
+done              205                  done rises, tdo returns to 0
+hold              206 on               test and done stay high while start is high
+exit              first edge, start 0  test and done fall, the sequencer is idle
+reset             any time             rst_n low clears test, dac, tdo and done at once
+================  ===================  ===========================================================
+
+A sequence takes 206 clocks (5.15 us at 40 MHz) plus the hold. start is read only while
+the sequencer is idle or holding, so lowering it early does not cut a sequence short, and
+test then falls one clock after done rises. Each code is read three edges after it is set,
+because the DAC settles for one clock, the latches decide on the next edge and the output
+flip-flops register on the one after.
+
+.. figure:: test_mode_timing.png
+   :width: 100%
+
+   A whole sequence (top) and the first two entries shifted out on tdo (bottom), from the
+   testmode bench at tt_025C_1v80 (run ds_testmode, array extracted, trim 16, 32 uA on the
+   column), drawn by scripts/plot_testmode.py. Levels are read at half the supply.
+
+The drawing comes from ``signoff sim signoff/rhiqcol.toml testmode --corner tt_025C_1v80
+--samples 0 -j 1 --out build/signoff/ds_testmode`` at commit cd165fa. That bench runs the
+sequencer RTL in Icarus through d_cosim around the whole circuit (mirror array extracted,
+other blocks schematic), with 0.1 ns input delay, 0.35 ns clock to output and 0.5 ns
+output edges in the bridges and 1 kohm in series with every driven pin. It compares each
+threshold that the sequencer finds with the one that a ramp of the same circuit finds.
+
+The run gave this table, shown beside the thresholds of the bench's own ramp, which
+agree with run ds_ramp above.
+
+===  =====  ==============  ===========  ==========
+k    Code   Sequencer (uA)  Ramp (uA)    Gap (LSB)
+===  =====  ==============  ===========  ==========
+1    3      1.25            1.21         0.02
+2    6      2.75            3.21         0.23
+3    10     4.75            5.22         0.23
+4    14     6.75            7.02         0.14
+5    18     8.75            9.03         0.14
+6    22     10.75           11.04        0.14
+7    26     12.75           13.04        0.15
+8    30     14.75           15.05        0.15
+9    34     16.75           17.05        0.15
+10   38     18.75           18.86        0.05
+11   42     20.75           20.86        0.06
+12   46     22.75           22.87        0.06
+13   50     24.75           24.88        0.06
+14   54     26.75           26.88        0.07
+15   58     28.75           29.09        0.17
+===  =====  ==============  ===========  ==========
+
+Every threshold that the sequencer finds lies within 0.234 LSB of the ramp's (threshold 3),
+against 0.5 LSB, which agrees with the CI run. Fourteen of the fifteen read 0.25 uA under
+their ideal value and threshold 1 reads 0.25 uA over it.
+
+After test falls, the column node has to recover from the park clamp before conversions
+are valid again. The bench lowers start with 32 uA on the column and counts the
+conversions up to the last one that differs from code 15. In run ds_testmode none did, so
+the first conversion sampled after test falls is already valid (tt only).
+
+Threshold table
+~~~~~~~~~~~~~~~
+
+The table has 15 entries of 7 bits, threshold 1 first and each entry MSB first. Entry k is
+the first DAC code whose conversion reached k, or 127 when no code up to 80 did. Threshold
+k is then
+
+    T_k = (code_k - 0.5) x 0.5 uA
+
+so the table resolves a quarter LSB. An entry of 0 means that the threshold lies below
+zero input, and 127 that it lies above 40 uA.
+
+Trim procedure
+--------------
+
+The trim scales every threshold by the same factor (100 + n) / 116, and n = 16 leaves
+them at their drawn values. One trim step moves T_15 by 0.25 uA (0.125 LSB), and the range
+is -2.0 to +1.875 LSB at T_15. The code is chosen once, at 25 C and 1.8 V, and is then kept
+at every temperature and supply:
+
+#. Apply trim code n = 16 (trim4 high, trim3 to trim0 low), power up at 25 C and 1.8 V and
+   let the column carry any current.
+#. Hold rst_n high, raise start and keep it high until done rises (at least 206 clocks).
+#. Read the 105 bits on tdo at the 105 clock edges before done rises, one bit each,
+   sampled at the falling clock edge after the bit changes.
+#. Split the stream into 15 entries of 7 bits, entry 1 first, and read each as an unsigned
+   binary number, MSB first.
+#. Take code_15, the last entry. If it is 127 the full scale lies above 40 uA and the part
+   cannot be trimmed. If it is 0 the full scale lies below zero, which means a fault.
+#. Compute T_15 = (code_15 - 0.5) x 0.5 uA.
+#. Compute n = 116 x 29 uA / T_15 - 100, round it to the nearest integer and clip it to
+   0 to 31. This n brings T_15 nearest its ideal 29 uA.
+#. Lower start, which ends test mode on the next clock edge, and apply n on trim[4:0]
+   (trim4 the MSB).
+#. Optionally run a second sequence with the new n. T_15 should then read within two DAC
+   steps (1 uA) of 29 uA, because the table resolves T_15 only to 0.5 uA.
+
+The full-scale error before trim is (T_15 - 29 uA) / 2 uA, and the zero-scale error is
+(T_1 - 1 uA) / 2 uA. The zero scale has no trim of its own and follows the gain.
+
+As a worked example we take the table of the run ds_testmode above (tt_025C_1v80, trim 16,
+nominal devices). Its last seven bits on tdo are 0111010, so code_15 = 58 and
+T_15 = (58 - 0.5) x 0.5 uA = 28.75 uA, a full-scale error of -0.125 LSB. Then
+n = 116 x 29 / 28.75 - 100 = 17.01, which rounds to n = 17, applied as trim[4:0] = 10001.
+By the table's reading T_15 becomes 28.75 x 117 / 116 = 29.00 uA.
+
+The ramp of the same circuit puts T_15 at 29.09 uA at trim 16 (run ds_ramp), so the best
+code is 16 and the table's choice is one step off. At n = 17 the ramp's T_15 would be
+29.34 uA, a full-scale error of +0.17 LSB, within the 0.75 LSB of trim_full_scale. Because
+the table reads T_15 only to 0.5 uA, two trim steps, the chosen code can be one step from
+the best one. The trim bench chooses its code from a ramp around T_15 instead of the
+sequencer's table, so the trim figures in the electrical table do not include this step.
+
+Mirror array layout
+-------------------
+
+The reference and input cascode mirror array is the one drawn block. It is drawn in Magic
+from the kit's device generators, one guarded device per unit, common centroid in every
+grid with dummies around it. It is clean in DRC and LVS and is simulated extracted
+(capacitance only) in every whole-circuit row above.
+
+.. figure:: mirror_array.png
+   :width: 100%
+
+   The mirror array, drawn by ``make layout`` and pictured by ``make layout-png``
+   (n-well, diffusion, poly and metal 1 to 3).
+
+Limits not met yet
+------------------
+
+The rows below are open. Each stands in the project's pending list with its best figure
+and the attempts made on it, and each limits how the quantizer can be used today.
+
+- Input settling. After a full-scale column step the comparator inputs take 31.6 to
+  36.1 ns to settle within 0.25 LSB at the three corners, against 20 ns. A column current
+  that changes by more than about 18 uA from one conversion to the next can be converted
+  one code towards the previous value (random bench, 5 to 18 errors in 100). The gate
+  loop that drives the mirror's gate line is too slow at low master current, and the fix
+  proposed in the design review (a larger standing bias with a simpler amplifier) is not
+  built.
+- Delay from the column. The small-step delay from col to the comparator inputs falls
+  from about 10.6 ns at 2 uA to 6.7 ns at 30 uA (tt), a spread of 3.6 to 4.0 ns against
+  0.8 ns. The effective sampling instant thus moves with the input, and a sine at 5.2 MHz
+  gives 8 to 34 code errors in 100 conversions. The design review judges this spread out
+  of reach within the power budget with the present master, so the row stays printed as
+  unmet with its best figure (2.35 ns, on an earlier input path).
+- Slow and fast corners. At ss_n40C_1v71 the ramp gives 8 code errors, and in the
+  decision bench comparators 1 and 8 do not toggle with 0.5 LSB overdrive. At
+  ff_105C_1v89 no comparator toggles there. The comparator's nominal trip point moves from
+  -0.51 uA at ff to about +0.6 uA at ss (comparator_trip bench, schematic), and this adds
+  to an input that has not settled at low current. A decision within 8 ns is shown only
+  at tt and for comparator 15 at ss.
+- Offset common to all thresholds. It moves by 0.107 LSB between the corners against a
+  budget of 0.1 LSB. No row prints it.
+- Gate loop at a crossing. At ss devices with 105 C and 1.71 V the gate loop keeps
+  57.3 degrees at 40 uA, under its own 60 degree budget, and M1 keeps only 24 mV over
+  saturation at full scale. The locked 45 degree row is met.
+- Not built yet. The behavioural model (model_thresholds, stretch model_enob), the
+  sequencer's self-checking bench and reset test, and the sequencer's synthesis, place and
+  route with its slack at the slow and fast corners. The sequencer is therefore RTL only.
+- 60 MS/s (stretch). The sine at 60 MS/s gives 10 code errors in 100 at tt.
