@@ -5,7 +5,7 @@ rhiqcol is a 4-bit current-mode flash quantizer for one column of a line-scan im
 sensor, built from SKY130 nfet_01v8 and pfet_01v8 transistors. It sinks a column current
 of 0 to 32 uA and returns a registered binary code on d[3:0] at 40 MS/s. The LSB is 2 uA
 and threshold k sits at (k - 0.5) x 2 uA. A regulated-cascode input holds the column node
-nearly still, so long column lines need not be charged. A cascode mirror copies the input
+nearly still, so the long column line is hardly charged or discharged. A cascode mirror copies the input
 to fifteen clocked current comparators, each of which sees only the difference between its
 copy and its own threshold. A 5-bit pin trim scales all thresholds together, and a 7-bit
 test DAC lets an on-chip sequencer measure every threshold without the pixels.
@@ -15,8 +15,6 @@ Block diagram
 
 ::
 
-                      vdda                                        vddd
-                       |                                           |
    col --[column switch]--+-- x --[M1, regulated cascode]-- d --[active diode]-- gn
           [park clamp]    |                                             |
    test, dac[6:0] --> [test DAC, 0.5 uA units]                          |
@@ -49,19 +47,19 @@ vdda        supply     vdda    analog supply, 1.71 to 1.89 V
 vddd        supply     vddd    logic supply (clock driver, latches, encoder, test DAC switches), same
                                voltage as vdda on its own rail
 vss         supply     both    common ground
-col         in         analog  column current, 0 to 32 uA sourced into the pin by the pixels; the
-                               pin sits near 1.42 V
-iref        in         analog  reference current, 16 uA into the pin; every bias is taken from it
-clk         in         vddd    conversion clock, 40 MHz; the latches reset while it is low and
+col         in         analog  column current, 0 to 32 uA sourced into the pin by the pixels, with
+                               the pin held near 1.42 V
+iref        in         analog  reference current, 16 uA into the pin, from which every bias is taken
+clk         in         vddd    conversion clock, 40 MHz. The latches reset while it is low and
                                decide on its rising edge
-trim4       in         vdda    trim code bit 4 (MSB, 16 feed units); static
-trim3       in         vdda    trim code bit 3 (8 feed units); static
-trim2       in         vdda    trim code bit 2 (4 feed units); static
-trim1       in         vdda    trim code bit 1 (2 feed units); static
-trim0       in         vdda    trim code bit 0 (1 feed unit); static
+trim4       in         vdda    trim code bit 4 (MSB, 16 feed units), static
+trim3       in         vdda    trim code bit 3 (8 feed units), static
+trim2       in         vdda    trim code bit 2 (4 feed units), static
+trim1       in         vdda    trim code bit 1 (2 feed units), static
+trim0       in         vdda    trim code bit 0 (1 feed unit), static
 test        in         vddd    1 parks the column on its clamp, then opens the column switch and
-                               enables the test DAC; 0 for normal conversion
-dac6        in         vddd    test DAC bit 6 (MSB, 32 uA); ignored while test is 0
+                               enables the test DAC. 0 for normal conversion
+dac6        in         vddd    test DAC bit 6 (MSB, 32 uA), ignored while test is 0
 dac5        in         vddd    test DAC bit 5 (16 uA)
 dac4        in         vddd    test DAC bit 4 (8 uA)
 dac3        in         vddd    test DAC bit 3 (4 uA)
@@ -100,9 +98,10 @@ Every bench drives the quantizer as below, and the electrical figures hold only 
 Condition              As simulated
 =====================  ==========================================================================
 supply                 vdda = vddd = 1.80 V (tt), 1.71 V (ss), 1.89 V (ff)
-temperature            25 C (tt), -40 C (ss), 105 C (ff); the trim row also at -40, 25 and 105 C
-                       at every corner
-process                SKY130 tt, ss and ff, wiring capacitance high at ss and low at ff
+temperature            25 C (tt), -40 C (ss), 105 C (ff), and the trim row also at -40, 25 and
+                       105 C at every corner
+process                SKY130 tt, ss and ff, with the kit's resistor and capacitor corners high
+                       at ss and low at ff
 column                 0 to 32 uA sourced into col through 2 pF to ground and 250 ohm in series
                        (the ramp runs from -0.9 to 33 uA)
 iref                   16 uA into the pin from an ideal current source
@@ -422,8 +421,8 @@ transitions of d[3:0] came 0.64 to 0.69 ns after the rising edge of clk, both ta
 the supply at the pins (scripts/output_timing.py). The outputs then hold for the rest of the
 period. A receiver clocked by the same clk can take d on the next rising edge if its hold
 time, with its clock skew, stays under 0.64 ns, and otherwise on the falling edge, which
-leaves about 11.8 ns either side. The delay was measured at tt only. The ss and ff corners
-have not been run for it, and the delay will be longer at ss.
+leaves at least 11.8 ns of setup and 13.1 ns of hold. The delay was measured at tt only.
+The ss and ff corners have not been run for it, and it is expected to be longer at ss.
 
 The current that a conversion sees is not the column current at the clock edge. The input
 path delays it by 6.7 to 10.6 ns at tt, more at low current (input_step bench, CI run), and
@@ -527,11 +526,15 @@ them at their drawn values. One trim step moves T_15 by 0.25 uA (0.125 LSB), and
 is -2.0 to +1.875 LSB at T_15. The code is chosen once, at 25 C and 1.8 V, and is then kept
 at every temperature and supply:
 
-#. Apply trim code n = 16 (trim4 high, trim3 to trim0 low), power up at 25 C and 1.8 V and
-   let the column carry any current.
-#. Hold rst_n high, raise start and keep it high until done rises (at least 206 clocks).
-#. Read the 105 bits on tdo at the 105 clock edges before done rises, one bit each,
-   sampled at the falling clock edge after the bit changes.
+#. Apply trim code n = 16 (trim4 high, trim3 to trim0 low) and power up at 25 C and 1.8 V
+   with the clock running. The column may carry any current up to full scale, because test
+   parks it.
+#. Pulse rst_n low once, then hold it high. Raise start and keep it high until done rises
+   (206 clocks).
+#. Read the 105 bits of the table from tdo. Bit n (n = 0 to 104) is on tdo from just after
+   rising edge 100 + n to just after edge 101 + n, so sample it at the falling edge between
+   them. Counted back from done, which rises just after edge 205, the last bit follows
+   edge 204.
 #. Split the stream into 15 entries of 7 bits, entry 1 first, and read each as an unsigned
    binary number, MSB first.
 #. Take code_15, the last entry. If it is 127 the full scale lies above 40 uA and the part
@@ -541,8 +544,6 @@ at every temperature and supply:
    0 to 31. This n brings T_15 nearest its ideal 29 uA.
 #. Lower start, which ends test mode on the next clock edge, and apply n on trim[4:0]
    (trim4 the MSB).
-#. Optionally run a second sequence with the new n. T_15 should then read within two DAC
-   steps (1 uA) of 29 uA, because the table resolves T_15 only to 0.5 uA.
 
 The full-scale error before trim is (T_15 - 29 uA) / 2 uA, and the zero-scale error is
 (T_1 - 1 uA) / 2 uA. The zero scale has no trim of its own and follows the gain.
@@ -551,11 +552,12 @@ As a worked example we take the table of the run ds_testmode above (tt_025C_1v80
 nominal devices). Its last seven bits on tdo are 0111010, so code_15 = 58 and
 T_15 = (58 - 0.5) x 0.5 uA = 28.75 uA, a full-scale error of -0.125 LSB. Then
 n = 116 x 29 / 28.75 - 100 = 17.01, which rounds to n = 17, applied as trim[4:0] = 10001.
-By the table's reading T_15 becomes 28.75 x 117 / 116 = 29.00 uA.
+By the trim law and the table's reading, T_15 becomes 28.75 x 117 / 116 = 29.00 uA.
 
 The ramp of the same circuit puts T_15 at 29.09 uA at trim 16 (run ds_ramp), so the best
 code is 16 and the table's choice is one step off. At n = 17 the ramp's T_15 would be
-29.34 uA, a full-scale error of +0.17 LSB, within the 0.75 LSB of trim_full_scale. Because
+29.34 uA by the trim law, a full-scale error of +0.17 LSB and within the 0.75 LSB of
+trim_full_scale. We have not simulated the circuit at n = 17. Because
 the table reads T_15 only to 0.5 uA, two trim steps, the chosen code can be one step from
 the best one. The trim bench chooses its code from a ramp around T_15 instead of the
 sequencer's table, so the trim figures in the electrical table do not include this step.
