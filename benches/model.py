@@ -235,7 +235,7 @@ def edge_ns(m):
 
 
 def schedule(centers):
-    """Current breakpoints (ns, uA) and the (first, last) conversion of each window. The
+    """The (first, last) conversion of each window and the current's breakpoints (ns, uA). The
     input ramps at 0.1 LSB a conversion inside a window, and moves to the next window's start
     over PASSAGE conversions, which are not read."""
     half = WINDOW_STEPS // 2 * STEP_UA
@@ -251,55 +251,12 @@ def schedule(centers):
         windows.append((m, m + WINDOW_STEPS))
         m += WINDOW_STEPS
     stop = edge_ns(m + 1) + PERIOD_NS / 2 + 2.5
-    return points, windows, stop
-
-
-def pwl(points, unit):
-    return "PWL(" + " ".join(f"{t:.3f}n {value:.4f}{unit}" for t, value in points) + ")"
+    return windows, points, stop
 
 
 def window_deck(header, netlist, others, top, code, points, stop):
-    trims = "".join(f"Rtrim{bit} trim{bit} {'vddd' if code >> bit & 1 else '0'} 1k\n" for bit in range(4, -1, -1))
-    dacs = "".join(f"Rdac{bit} dac{bit} 0 1k\n" for bit in range(6, -1, -1))
-    loads = "".join(f"Cd{bit} d{bit} 0 50f\n" for bit in range(3, -1, -1))
-    return f"""rhiqcol model windows: trim {code}, one window around each threshold of the model
-.include {header}
-.include {netlist}
-{others}
-{top}
-
-* SUPPLIES AND BIAS
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
-Iref 0 iref 16u
-
-* COLUMN, with the input in uA as volts
-Ipix 0 pix {pwl(points, "u")}
-Cpix pix 0 2p
-Rcol pix col 250
-Vmon mon 0 {pwl(points, "")}
-
-* CLOCK
-Vclk clks 0 PULSE(0 {{vdd}} 10n 0.5n 0.5n 12n 25n)
-Rclk clks clk 1k
-
-* STATIC PINS, trim {code}
-{trims}Rtest test 0 1k
-{dacs}
-Xq vdda vddd 0 col iref clk trim4 trim3 trim2 trim1 trim0 test dac6 dac5 dac4 dac3 dac2 dac1 dac0 d3 d2 d1 d0 rhiqcol
-
-* OUTPUT LOADS
-{loads}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save clk d3 d2 d1 d0 mon
-tran 0.1n {stop:.3f}n 0 1n
-wrdata windows.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)
-.endc
-.end
-"""
+    title = f"rhiqcol model windows: trim {code}, one window around each threshold of the model"
+    return leaf_netlist.ramp_deck(title, header, netlist, others, top, code, points, stop, "windows.txt")
 
 
 def window_levels(path, windows, centers):
@@ -382,7 +339,7 @@ def measure_corner(env):
     except model_sim.ModelError as error:
         raise BenchError(f"model: {error}")
 
-    points, windows, stop = schedule(model)
+    windows, points, stop = schedule(model)
     run(folder, "windows", window_deck(header, netlist, others, top, TRIM_CHECK, points, stop))
     transistor = window_levels(folder / "windows.txt", windows, model)
 

@@ -146,54 +146,9 @@ def schedule(centers):
     return windows, points, stop
 
 
-def pwl(points, unit):
-    return "PWL(" + " ".join(f"{t:.3f}n {value:.4f}{unit}" for t, value in points) + ")"
-
-
 def deck(title, header, netlist, top, code, centers, output, others=""):
     windows, points, stop = schedule(centers)
-    trims = "".join(f"Rtrim{bit} trim{bit} {'vddd' if code >> bit & 1 else '0'} 1k\n"
-                    for bit in range(4, -1, -1))
-    dacs = "".join(f"Rdac{bit} dac{bit} 0 1k\n" for bit in range(6, -1, -1))
-    loads = "".join(f"Cd{bit} d{bit} 0 50f\n" for bit in range(3, -1, -1))
-    return f"""{title}
-.include {header}
-.include {netlist}
-{others}
-{top}
-
-* SUPPLIES AND BIAS
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
-Iref 0 iref 16u
-
-* COLUMN, with the input in uA as volts
-Ipix 0 pix {pwl(points, "u")}
-Cpix pix 0 2p
-Rcol pix col 250
-Vmon mon 0 {pwl(points, "")}
-
-* CLOCK
-Vclk clks 0 PULSE(0 {{vdd}} 10n 0.5n 0.5n 12n 25n)
-Rclk clks clk 1k
-
-* STATIC PINS, trim {code}
-{trims}Rtest test 0 1k
-{dacs}
-Xq vdda vddd 0 col iref clk trim4 trim3 trim2 trim1 trim0 test dac6 dac5 dac4 dac3 dac2 dac1 dac0 d3 d2 d1 d0 rhiqcol
-
-* OUTPUT LOADS
-{loads}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save clk d3 d2 d1 d0 mon
-tran 0.1n {stop:.3f}n 0 1n
-wrdata {output} v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)
-.endc
-.end
-""", windows, stop
+    return leaf_netlist.ramp_deck(title, header, netlist, others, top, code, points, stop, output), windows, stop
 
 
 # THRESHOLDS

@@ -1,58 +1,29 @@
-import bisect
 import importlib.util
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import ideal_quantizer  # noqa: E402
+
+write_wave = ideal_quantizer.write_wave
 SCRIPT = HERE.parent / "benches" / "model.py"
 _spec = importlib.util.spec_from_file_location("model_bench", SCRIPT)
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
-VDD = 1.8
 IDEAL = [2.0 * k - 1.0 for k in range(1, 16)]
 
 
-def ideal_wave(levels, centers, step_ns=0.5):
-    """Ideal quantizer on the bench's window schedule; its code shows 1 ns after the next edge."""
-    points, _, stop = bench.schedule(centers)
-    times, values = zip(*points)
-
-    def current(t_ns):
-        i = bisect.bisect_right(times, t_ns)
-        if i >= len(times):
-            return values[-1]
-        t0, t1 = times[i - 1], times[i]
-        return values[i - 1] + (values[i] - values[i - 1]) * (t_ns - t0) / (t1 - t0)
-
-    edge_count = int((stop - bench.FIRST_EDGE_NS) / bench.PERIOD_NS) + 1
-    codes = [sum(1 for level in levels if level < current(bench.edge_ns(m))) for m in range(edge_count)]
-    wave = {name: [] for name in ("time", "clk", "d3", "d2", "d1", "d0", "mon")}
-    for i in range(int(stop / step_ns) + 1):
-        t = i * step_ns
-        phase = (t - 10.0) % bench.PERIOD_NS if t >= 10.0 else bench.PERIOD_NS
-        clk = VDD * max(0.0, min(phase / 0.5, 1.0, (13.0 - phase) / 0.5))
-        shown = max((m for m in range(edge_count) if bench.edge_ns(m + 1) + 1.0 <= t), default=None)
-        code = codes[shown] if shown is not None else 0
-        wave["time"].append(t * 1e-9)
-        wave["clk"].append(clk)
-        for bit, name in zip((3, 2, 1, 0), ("d3", "d2", "d1", "d0")):
-            wave[name].append(VDD * (code >> bit & 1))
-        wave["mon"].append(current(t))
-    return wave
-
-
-def write_wave(path, wave):
-    with open(path, "w") as out:
-        out.write(" time v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)\n")
-        for row in zip(*wave.values()):
-            out.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+def ideal_wave(levels, centers):
+    return ideal_quantizer.ideal_wave(bench, levels, centers)
 
 
 class Windows(unittest.TestCase):
     def test_schedule(self):
-        points, windows, stop = bench.schedule([1.0, 3.0])
+        windows, points, stop = bench.schedule([1.0, 3.0])
         self.assertEqual(windows, [(6, 12), (14, 20)])
         expected = [(0.0, 0.4), (bench.edge_ns(6), 0.4), (bench.edge_ns(12), 1.6),
                     (bench.edge_ns(14), 2.4), (bench.edge_ns(20), 3.6)]
@@ -68,7 +39,7 @@ class Windows(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "windows.txt"
             write_wave(path, ideal_wave([1.13, 2.75] + IDEAL[2:], centers))
-            _, windows, _ = bench.schedule(centers)
+            windows, _, _ = bench.schedule(centers)
             got = bench.window_levels(path, windows, centers)
         self.assertAlmostEqual(got[0], 1.1, delta=0.01)
         self.assertAlmostEqual(got[1], 2.7, delta=0.01)
@@ -78,13 +49,13 @@ class Windows(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "windows.txt"
             write_wave(path, ideal_wave([1.0, 3.75] + IDEAL[2:], centers))
-            _, windows, _ = bench.schedule(centers)
+            windows, _, _ = bench.schedule(centers)
             with self.assertRaisesRegex(bench.BenchError, "threshold 2 lies more than 0.3 LSB"):
                 bench.window_levels(path, windows, centers)
 
     def test_short_missing_and_garbled_files_fail(self):
         centers = [1.0, 3.0]
-        _, windows, _ = bench.schedule(centers)
+        windows, _, _ = bench.schedule(centers)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "windows.txt"
             wave = ideal_wave(IDEAL, centers)

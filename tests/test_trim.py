@@ -1,4 +1,3 @@
-import bisect
 import importlib.util
 import math
 import os
@@ -9,55 +8,23 @@ import unittest
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import ideal_quantizer  # noqa: E402
+
 SCRIPT = HERE.parent / "benches" / "trim.py"
 CASES = HERE / "cases"
 _spec = importlib.util.spec_from_file_location("trim_bench", SCRIPT)
 trim = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(trim)
 
-VDD = 1.8
-RISE_NS = 0.5
 HEADER = "* run at tt\n.option seed=1 \n.temp 25\n.param vdd=1.8\n.param other=3\n"
 
 
-def ideal_wave(levels, centers=(1.0, 29.0), glitch=None, step_ns=0.5):
-    """Ideal quantizer on the bench's own schedule. Its code shows 1 ns after the next rising edge."""
-    _, points, stop = trim.schedule(list(centers))
-    times, values = zip(*points)
-
-    def current(t_ns):
-        i = bisect.bisect_right(times, t_ns)
-        if i >= len(times):
-            return values[-1]
-        t0, t1 = times[i - 1], times[i]
-        return values[i - 1] + (values[i] - values[i - 1]) * (t_ns - t0) / (t1 - t0)
-
-    edge_count = int((stop - trim.FIRST_EDGE_NS) / trim.PERIOD_NS) + 1
-    codes = []
-    for m in range(edge_count):
-        code = sum(1 for level in levels if level < current(trim.edge_ns(m)))
-        codes.append(glitch[1] if glitch and m == glitch[0] else code)
-
-    wave = {name: [] for name in ("time", "clk", "d3", "d2", "d1", "d0", "mon")}
-    for i in range(int(stop / step_ns) + 1):
-        t = i * step_ns
-        phase = (t - 10.0) % trim.PERIOD_NS if t >= 10.0 else trim.PERIOD_NS
-        clk = VDD * max(0.0, min(phase / RISE_NS, 1.0, (12.5 + RISE_NS - phase) / RISE_NS))
-        shown = max((m for m in range(edge_count) if trim.edge_ns(m + 1) + 1.0 <= t), default=None)
-        code = codes[shown] if shown is not None else 0
-        wave["time"].append(t * 1e-9)
-        wave["clk"].append(clk)
-        for bit, name in zip((3, 2, 1, 0), ("d3", "d2", "d1", "d0")):
-            wave[name].append(VDD * (code >> bit & 1))
-        wave["mon"].append(current(t))
-    return wave
+def ideal_wave(levels, centers=(1.0, 29.0), glitch=None):
+    return ideal_quantizer.ideal_wave(trim, levels, centers, glitch)
 
 
-def write_wave(path, wave):
-    with open(path, "w") as out:
-        out.write(" time v(clk) v(d3) v(d2) v(d1) v(d0) v(mon)\n")
-        for row in zip(*wave.values()):
-            out.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+write_wave = ideal_quantizer.write_wave
 
 
 def levels_with(t1, t15):
