@@ -314,7 +314,7 @@ vbt is the threshold master's gate line, which runs over all eight rows of the t
 grid. The gates of its 254 units (6 um2 each) still load it far more than the wiring. The
 comparator inputs carry about 20 fF more than the estimate, of which about 7 fF couples to
 the other inputs.
-=======
+
 Comparator with preamplifier and NMOS latch
 -------------------------------------------
 
