@@ -92,7 +92,8 @@ done          out        vddd    high once the table is out, until start is lowe
 Operating conditions
 --------------------
 
-Every bench drives the quantizer as below, and the electrical figures hold only there.
+The whole-circuit benches drive the quantizer as below, and the electrical figures are
+known only for these conditions.
 
 =====================  ==========================================================================
 Condition              As simulated
@@ -111,9 +112,9 @@ output load            50 fF from each of d3 to d0 to ground
 =====================  ==========================================================================
 
 The column node sits at 1.40 to 1.45 V over the corners (headroom bench), so the pixels
-need their own supply above it. Note that iref is the one source that the benches give as
-an ideal current. Its accuracy sets the thresholds directly, and the trim takes out only
-a common gain error.
+need their own supply above it. iref comes from an ideal current source in every bench.
+Every threshold is scaled from it, so an error of iref on chip is a gain error, which the
+trim takes out within its range.
 
 Electrical characteristics
 --------------------------
