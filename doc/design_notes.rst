@@ -229,7 +229,7 @@ Comparator
   devices on n2 take the same charge as the in-nb switch puts on nb. The comparator alone
   then showed reset levels within 1 mV of each other and an offset near +0.1 uA.
 
-- The first CI run's eight mismatch samples of the ramp gave |DNL| of 0.70 to 1.11 LSB.
+- The first CI run's eight mismatch samples of the ramp gave \|DNL\| of 0.70 to 1.11 LSB.
   A comparator alone (ref_bias, clock_driver and one comparator, ideal input current
   ramped over 40 conversions, tt, kit mismatch on, seeds 1 to 10; a scratch run, not a
   bench) tripped at 0.19 uA mean with a spread of 0.77 uA (1 sigma), against 0.07 uA in
@@ -300,7 +300,7 @@ Extracted wiring capacitance against the estimates it replaces, summed over ever
 capacitor on the net (to the rails and to other nets), from ``signoff run
 signoff/mirror_array.toml`` (parasitics "c"):
 
-===========  =============  ==============  ==========
+===========  =============  ==============  =================
 Net          Estimate (fF)  Extracted (fF)  To the rails (fF)
 ===========  =============  ==============  =================
 gn           300            125             104
@@ -362,10 +362,10 @@ clock carry mismatch.
 
 Whole-circuit ramp with the redesigned comparator (ramp, tt_025C_1v80, schematic,
 ``signoff sim ... ramp --samples 8 -j 2``): nominal devices give 0 code errors and a
-largest |DNL| of 0.10 LSB. Of the eight fixed-seed mismatch samples, samples 1 to 7
+largest \|DNL\| of 0.10 LSB. Of the eight fixed-seed mismatch samples, samples 1 to 7
 finished before the deadline of this work and sample 8 did not run:
 
-- largest |DNL| per sample, in order: 0.30, 0.30, 0.30, 0.30, 0.20, 0.20, 0.20 LSB (limit 0.5)
+- largest \|DNL\| per sample, in order: 0.30, 0.30, 0.30, 0.30, 0.20, 0.20, 0.20 LSB (limit 0.5)
 - code errors per sample: 0, 1, 0, 0, 0, 0, 0; the one in sample 2 is a threshold 0.375 LSB low
 
 The ramps at ss_n40C_1v71 and ff_105C_1v89 were not run with this comparator, and

@@ -127,7 +127,7 @@ branch that made the change, and are superseded by the CI run recorded in the RE
        (conversion_random), every corner
    * - C2
      - A comparator alone tripped with 0.77 uA spread against 0.07 uA, and eight mismatch
-       ramps gave |DNL| of 0.70 to 1.11 LSB.
+       ramps gave \|DNL\| of 0.70 to 1.11 LSB.
      - blocks dnl_mismatch
      - Auto-zeroed preamplifier ahead of an NMOS latch fired after T_int. 30 samples give
        sigma 0.047 uA and mean -0.104 uA (comparator_trip), and ramps of samples 1 to 7
