@@ -288,7 +288,7 @@ K1 to K5 is mended yet.
      - blocks the conversion rows at corners and crossings
      - Reference from a matched replica inverter with identical switches, switch phases
        that line up, more capacitance on nr.
-     - comparator_trip at every corner and crossing, nominal devices, |trip| within 0.2 uA
+     - comparator_trip at every corner and crossing, nominal devices, \|trip\| within 0.2 uA
    * - K2
      - The NMOS input pair's gates sit at 0.57 to 0.66 V, so at ss, -40 C on and op move by
        about 3 mV during T_int and the latch's own mismatch decides (about 0.36 uA sigma
