@@ -48,6 +48,7 @@ STEP_UA = 0.2
 WINDOW_STEPS = 6                # 0.3 LSB either side of the model's threshold
 WARMUP = 6                      # conversions before the first window
 PASSAGE = 2                     # conversions from one window to the next, not read
+WINDOWS_PER_DECK = 5
 FINE_STEP_UA = 0.01             # the model's own ramp for its thresholds
 
 # MODEL SINE: near Nyquist, inside the input range, and up to the top of code 15's bin
@@ -103,13 +104,6 @@ def operating_point(text, probe):
     if len(control.findall(text)) != 1:
         raise BenchError("array.sp has no single dc sweep to replace")
     return control.sub(f"op\nprint i({probe})", text)
-
-
-def run(folder, name, text):
-    try:
-        return leaf_netlist.run_deck(folder, name, text)
-    except leaf_netlist.NetlistError as error:
-        raise BenchError(str(error))
 
 
 def run_parallel(folder, decks):
@@ -254,12 +248,12 @@ def schedule(centers):
     return windows, points, stop
 
 
-def window_deck(header, netlist, others, top, code, points, stop):
+def window_deck(header, netlist, others, top, code, points, stop, name="windows"):
     title = f"rhiqcol model windows: trim {code}, one window around each threshold of the model"
-    return leaf_netlist.ramp_deck(title, header, netlist, others, top, code, points, stop, "windows.txt")
+    return leaf_netlist.ramp_deck(title, header, netlist, others, top, code, points, stop, f"{name}.txt")
 
 
-def window_levels(path, windows, centers):
+def window_levels(path, windows, centers, first_k=1):
     """Transistor threshold k from window k, each the midpoint of its code transition."""
     # The flip-flops' outputs settle only during the warm-up, so the read starts after it
     try:
@@ -275,7 +269,7 @@ def window_levels(path, windows, centers):
     if len(codes) <= last:
         raise BenchError(f"{Path(path).name}: {len(codes)} conversions after the warm-up, the windows need {last + 1}")
     found = []
-    for k, ((first, end), center) in enumerate(zip(windows, centers), start=1):
+    for k, ((first, end), center) in enumerate(zip(windows, centers), start=first_k):
         first, end = first - WARMUP, end - WARMUP
         level = measure.thresholds(inputs[first:end + 1], codes[first:end + 1])[k - 1]
         if level is None:
@@ -339,9 +333,19 @@ def measure_corner(env):
     except model_sim.ModelError as error:
         raise BenchError(f"model: {error}")
 
-    windows, points, stop = schedule(model)
-    run(folder, "windows", window_deck(header, netlist, others, top, TRIM_CHECK, points, stop))
-    transistor = window_levels(folder / "windows.txt", windows, model)
+    # Three decks of five windows at once, each with its own warm-up, to shorten the bench's
+    # wall time; the planted fault reruns it at every corner at the end of CI
+    parts = [list(range(start, min(start + WINDOWS_PER_DECK, LEVELS))) for start in range(0, LEVELS, WINDOWS_PER_DECK)]
+    decks, schedules = [], []
+    for number, ks in enumerate(parts, start=1):
+        windows, points, stop = schedule([model[k] for k in ks])
+        decks.append((f"windows_{number}", window_deck(header, netlist, others, top, TRIM_CHECK, points, stop,
+                                                       f"windows_{number}")))
+        schedules.append((windows, ks))
+    run_parallel(folder, decks)
+    transistor = []
+    for (name, _), (windows, ks) in zip(decks, schedules):
+        transistor += window_levels(folder / f"{name}.txt", windows, [model[k] for k in ks], ks[0] + 1)
 
     with open(folder / "model_summary.txt", "w") as out:
         out.write(f"trim {TRIM_CHECK}: k, model uA, transistors uA, gap LSB\n")

@@ -44,6 +44,19 @@ class Windows(unittest.TestCase):
         self.assertAlmostEqual(got[0], 1.1, delta=0.01)
         self.assertAlmostEqual(got[1], 2.7, delta=0.01)
 
+    def test_levels_of_a_later_deck(self):
+        # Windows around thresholds 6 and 7 in a deck of their own
+        centers = [11.0, 13.0]
+        levels = list(IDEAL)
+        levels[5], levels[6] = 11.13, 12.75
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "windows_2.txt"
+            write_wave(path, ideal_wave(levels, centers))
+            windows, _, _ = bench.schedule(centers)
+            got = bench.window_levels(path, windows, centers, first_k=6)
+        self.assertAlmostEqual(got[0], 11.1, delta=0.01)
+        self.assertAlmostEqual(got[1], 12.7, delta=0.01)
+
     def test_level_outside_window_fails(self):
         centers = [1.0, 3.0]
         with tempfile.TemporaryDirectory() as folder:
