@@ -74,7 +74,8 @@ d0          out        vddd    output code bit 0 (LSB)
 
 The trim pins drive the gates of the trim feed switches in the mirror array directly, so
 they must sit at vss or vdda. The sequencer (rtl/rhiqcol_sequencer.sv) is logic in the
-vddd domain. It exists as RTL only, and its synthesis and layout are not built yet.
+vddd domain. It is synthesised, placed and routed by the kit's stock OpenROAD flow on the
+sky130hd cells (doc/sequencer_flow.rst), and is not yet placed with the quantizer.
 
 ============  =========  ======  =================================================================
 Pin           Direction  Domain  Description
@@ -119,14 +120,15 @@ trim takes out within its range.
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI run of commit 542b6cd (``signoff run`` on
-signoff/rhiqcol.toml and signoff/mirror_array.toml), whose circuit is that of this commit.
+Every figure below is from the CI run of commit 71d6d61 (``signoff run`` on
+signoff/rhiqcol.toml and signoff/mirror_array.toml), whose circuit is that of this commit
+and of the CI run of 542b6cd.
 In every whole-circuit row the mirror array is simulated extracted from its layout
 (capacitance only) and the other blocks are schematics, marked "schematic, array
 extracted". The array's own row is wholly extracted. The rows marked stretch gate nothing.
 A row that is not met is open and stands, with its reason and the attempts made on it, in
-the project's pending list. The figures of rows whose bench is not built yet will be
-filled in from the final CI run.
+the project's pending list. The model rows compare the real-number model with the transistors (model_thresholds) or
+judge the model alone (model_enob), and say so in their view.
 
 .. list-table::
    :header-rows: 1
@@ -239,9 +241,9 @@ filled in from the final CI run.
    * - trim_full_scale
      - 0.75 LSB after trim, at -40, 25 and 105 C
      - trim
-     - 0.05 to 0.15 LSB over all three corners and temperatures
-     - (in the tt cell)
-     - (in the tt cell)
+     - 0.05 LSB at each temperature
+     - 0.05 to 0.15 LSB
+     - 0.15 to 0.25 LSB (0.25 at 1.89 V, 25 and 105 C)
      - schematic, array extracted
      - met
    * - sequencer_thresholds
@@ -255,19 +257,19 @@ filled in from the final CI run.
    * - model_thresholds
      - 0.2 LSB
      - model
-     - not yet in a CI run
-     - not yet in a CI run
-     - not yet in a CI run
-     - model
-     - bench not built, open
+     - 0.25 LSB
+     - 0.25 LSB
+     - 0.25 LSB
+     - model against schematic, array extracted
+     - not met, open
    * - model_enob (stretch)
      - 3.8 bits minimum
      - model
-     - not yet in a CI run
-     - not yet in a CI run
-     - not yet in a CI run
+     - 2.55 bits
+     - 2.67 bits
+     - 2.48 bits
      - model
-     - bench not built
+     - not met
    * - sine_60msps (stretch)
      - 0 code errors at 60 MS/s
      - sine60
@@ -279,43 +281,43 @@ filled in from the final CI run.
    * - logic_bench
      - 0 failures
      - logic_bench
-     - not yet in a CI run
+     - 0 in 5621 checks, 7 cases
      - (one run)
      - (one run)
-     - model
-     - bench not built, open
+     - RTL around the model
+     - met
    * - logic_reset
      - 0 unknown outputs
      - logic_reset
-     - not yet in a CI run
+     - 0 in 226 checks
      - (one run)
      - (one run)
      - RTL
-     - bench not built, open
+     - met
    * - logic_routed
      - 0 violations
      - logic_flow
-     - not yet in a CI run
+     - 0
      - (one run)
      - (one run)
      - routed layout
-     - flow not built, open
+     - met
    * - logic_slack_slow
      - 0 ns minimum, 5% derate
      - logic_flow
-     - not yet in a CI run
+     - 0.191 ns (slow corner, hold and removal bind)
      - (one run)
      - (one run)
      - routed layout
-     - flow not built, open
+     - met
    * - logic_slack_fast
      - 0 ns minimum, 5% derate
      - logic_flow
-     - not yet in a CI run
+     - 0.190 ns (fast corner)
      - (one run)
      - (one run)
      - routed layout
-     - flow not built, open
+     - met
    * - conversion_random (own row)
      - 0 code errors
      - random
@@ -599,7 +601,7 @@ and the attempts made on it, and each limits how the quantizer can be used today
 - Slow and fast corners. At ss_n40C_1v71 the ramp gives 8 code errors, and in the
   decision bench comparators 1 and 8 do not toggle with 0.5 LSB overdrive. At
   ff_105C_1v89 no comparator toggles there. The comparator's nominal trip point moves from
-  -0.51 uA at ff to about +0.6 uA at ss (comparator_trip bench, schematic), and this adds
+  -0.53 uA at ff to +0.59 uA at ss (comparator_trip bench, schematic), and this adds
   to an input that has not settled at low current. A decision within 8 ns is shown only
   at tt and for comparator 15 at ss.
 - Offset common to all thresholds. It moves by 0.107 LSB between the corners against a
@@ -607,7 +609,11 @@ and the attempts made on it, and each limits how the quantizer can be used today
 - Gate loop at a crossing. At ss devices with 105 C and 1.71 V the gate loop keeps
   57.3 degrees at 40 uA, under its own 60 degree budget, and M1 keeps only 24 mV over
   saturation at full scale. The locked 45 degree row is met.
-- Not built yet. The behavioural model (model_thresholds, stretch model_enob), the
-  sequencer's self-checking bench and reset test, and the sequencer's synthesis, place and
-  route with its slack at the slow and fast corners. The sequencer is therefore RTL only.
+- Model agreement. The real-number model's thresholds agree with the transistors' within
+  0.25 LSB at trim 8, against 0.2 LSB, at every corner. The lowest thresholds sit up to
+  0.5 uA above the model and, at ss and ff, the highest up to 0.5 uA below. The model takes
+  its offset and errors from a DC sweep of the array and one comparator's trip, which do
+  not see the input path and array in operation at the ends of the range. The model's own
+  ENOB near Nyquist is 2.5 to 2.7 bits, under the 3.8-bit stretch goal, because it carries
+  the input path's current-dependent delay.
 - 60 MS/s (stretch). The sine at 60 MS/s gives 10 code errors in 100 at tt.

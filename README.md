@@ -29,10 +29,11 @@ DAC; doc/test_mode.rst gives its timing and the trim procedure.
 
 ## Results
 
-Figures are from the CI run of commit 542b6cd (.ci/run on a clean clone with an empty
-HOME, 2026-12-25), whose circuit and benches are those of this commit except where a line
-says otherwise. The mirror array is simulated extracted from its layout in every row (C
-only); the other blocks are schematics. Rows that are not met are listed, with their best
+Figures are from the CI run of commit 71d6d61 (.ci/run on a clean clone with an empty
+HOME, 2026-12-26), whose circuit and benches are those of this commit except where a line
+says otherwise. The circuit is that of the CI run of 542b6cd, and every row that both runs
+judged gave the same figure, except the trim row, whose bench changed. The mirror array is
+simulated extracted from its layout in every row (C only); the other blocks are schematics. Rows that are not met are listed, with their best
 figures and the attempts made, in signoff/pending. Design reviews of the changed input path
 and comparator are in doc/design_review.rst; neither's findings are mended yet.
 
@@ -51,17 +52,19 @@ and comparator are in doc/design_review.rst; neither's findings are mended yet.
 | dac_master_stability | 45 deg | 75.2, 71.3, 81.8 deg | dac_loop |
 | input_startup | 0 levels off | 0 at every corner | startup |
 | array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.15 to 0.32 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
-| trim_full_scale | 0.75 LSB | 0.05 to 0.15 LSB after trim, at each corner at -40, 25 and 105 C | trim |
+| trim_full_scale | 0.75 LSB | 0.05 to 0.25 LSB after trim, at each corner at -40, 25 and 105 C (0.25 LSB at ff, 1.89 V, 25 and 105 C; the code is chosen at 25 C and 1.8 V) | trim |
 | sine_60msps (stretch) | 0 code errors | 10 of 100, aperture 10.0 ns: not met | sine60, tt |
 | sequencer_thresholds | 0.5 LSB | 0.23 LSB, 0 invalid conversions after exit | testmode, tt |
-| logic_routed | 0 violations | 0 (signoff sim, not the CI run) | logic_flow |
-| logic_slack_slow, logic_slack_fast | 0 ns | 0.191 ns and 0.190 ns, routed and extracted, 5% derate (signoff sim, not the CI run) | logic_flow |
+| model_thresholds | 0.2 LSB | 0.25 LSB at tt, ss and ff: **not met**. Transistor thresholds against the model at trim 8; the lowest thresholds sit up to 0.5 uA above the model and, at ss and ff, the highest up to 0.5 uA below (design notes, Model) | model (model against schematic with the extracted array) |
+| model_enob (stretch) | 3.8 bits | 2.55, 2.67, 2.48 bits (tt, ss, ff), the model's own figure on a 0 to 31 uA sine near Nyquist: not met, gates nothing. The delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA) costs it over a bit | model (model) |
+| logic_routed | 0 violations | 0 | logic_flow (routed layout) |
+| logic_slack_slow, logic_slack_fast | 0 ns | 0.191 ns and 0.190 ns, routed and extracted, 5% derate (hold and removal bind) | logic_flow |
 | conversion_random (own row) | 0 code errors | tt 5, ss 16, ff 18: **not met** | random |
 | input_settling (own row) | 20 ns | 31.6, 32.1, 36.1 ns: **not met** | input_step |
 | input_delay_spread (own row) | 0.8 ns | 3.71, 3.59, 3.95 ns: **not met** | input_step |
 | gate_loop_margin (own row) | 60 deg | 63.7 to 74.6 deg | gate_loop |
-| logic_bench | 0 failures | 0 in 5621 checks over 7 cases, sequencer RTL around the real-number model (signoff sim on this branch) | logic_bench |
-| logic_reset | 0 unknown outputs | 0 in 226 checks, RTL (signoff sim on this branch) | logic_reset |
+| logic_bench | 0 failures | 0 in 5621 checks over 7 cases, sequencer RTL around the real-number model | logic_bench (RTL and model) |
+| logic_reset | 0 unknown outputs | 0 in 226 checks | logic_reset (RTL) |
 
 The CI run took 94 minutes of wall time and 554 CPU-minutes on this machine (8 cores), against
 a budget of 150 CPU-minutes: **over budget** (doc/ci_time.rst has the table per bench and
