@@ -128,3 +128,17 @@ Solver options tried
 - trtol=3 with KLU and bypass: 31% fewer time points, 9% fewer iterations. trtol=7 with
   them changed two of the slice's twelve codes next to threshold 1 (design review K3).
 - Gear integration: 45% more time points. Rejected.
+
+Wall time
+---------
+
+signoff runs the rows in the order of the locked limits, eight jobs at a time, and the
+planted faults after every row. In the CI run of commit c39e2bd the test-mode bench, whose
+two decks ran one after the other for about 45 minutes, started late and was still running
+85 minutes in, with the trim-feed fault's three model runs of about 18 minutes each still
+to come. The run was stopped there, at 568 CPU-minutes of ngspice, because it would have
+ended past CI's 120 minutes. Every row but sequencer_thresholds had its figure by then,
+and each equals the figure of the run named in the README. Since commit 71d6d61 the
+test-mode bench runs its two decks at once, and the model bench its fifteen windows as
+three decks of five at once (11 minutes at tt instead of about 17, with the same figure).
+Both hold more than the one core that signoff plans for a command bench while they run.
