@@ -66,12 +66,14 @@ and comparator are in doc/design_review.rst; neither's findings are mended yet.
 | logic_bench | 0 failures | 0 in 5621 checks over 7 cases, sequencer RTL around the real-number model | logic_bench (RTL and model) |
 | logic_reset | 0 unknown outputs | 0 in 226 checks | logic_reset (RTL) |
 
-The CI run took 94 minutes of wall time and 554 CPU-minutes on this machine (8 cores), against
-a budget of 150 CPU-minutes: **over budget** (doc/ci_time.rst has the table per bench and
-run, and the causes). A whole-circuit ramp now takes 18 to 22 CPU-minutes. The headroom
-tables are in doc/headroom.rst, the crossings in doc/crossings.rst, the layout picture in
-doc/mirror_array.png, and the plot of the typical ramp in doc/ramp_tt_025C_1v80.png
-(written by `make ramp`, from an earlier circuit).
+The CI run took 103 minutes of wall time and 693 CPU-minutes on this machine (8 cores),
+686 of them in ngspice, against a budget of 150 CPU-minutes: **over budget**, so a 2-core
+machine would need about 5.8 hours. doc/ci_time.rst has the table per bench and run,
+the profile of a whole-circuit run and the attempts made. A whole-circuit ramp takes 18 to
+22 CPU-minutes. The headroom tables are in doc/headroom.rst, the crossings in
+doc/crossings.rst, the layout picture in doc/mirror_array.png, and the datasheet in
+doc/datasheet.rst with its plots (doc/transfer_tt.png, doc/dnl_tt.png,
+doc/test_mode_timing.png).
 
 ## Layout of the project
 
