@@ -66,6 +66,10 @@ and comparator are in doc/design_review.rst; neither's findings are mended yet.
 | logic_bench | 0 failures | 0 in 5621 checks over 7 cases, sequencer RTL around the real-number model | logic_bench (RTL and model) |
 | logic_reset | 0 unknown outputs | 0 in 226 checks | logic_reset (RTL) |
 
+That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF FAIL for rhiqcol, whose
+one check outside the pending list was the trim-feed fault: signoff counts a fault only on
+a row that passes without it, and model_thresholds does not. Its pending row
+(rhiqcol:faults:trim_bit4_feed_half) was added after the run and has not been through CI.
 The CI run took 103 minutes of wall time and 693 CPU-minutes on this machine (8 cores),
 686 of them in ngspice, against a budget of 150 CPU-minutes: **over budget**, so a 2-core
 machine would need about 5.8 hours. doc/ci_time.rst has the table per bench and run,
