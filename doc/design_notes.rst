@@ -292,28 +292,43 @@ before the layout too.
   0.60 uA (schematic, no wire loads) to 1.41 uA, and threshold 15 from 29.09 to 28.89 uA.
   The inputs' spines now stand just right of the cascode rows, two pitches apart, which
   brought the inputs to 37 to 41 fF and threshold 1 back to 1.21 uA.
+- The inputs still coupled to each other and to the next comparator's cascode nodes
+  through the cascode rows' channels, where the tracks of in_k, c_k and p_k alternate:
+  in1 had 4.3 fF to p2, 4.2 fF to c2 and 2.7 fF to in2, and 17.5 fF in all to nets other
+  than its own leg, copy and the rails. While the other fourteen inputs move during T_int,
+  this charge reads as a current. In a deck of the model bench's windows at trim 8 (tt,
+  run by hand), threshold 1 sat at 1.21 uA against 0.80 uA from the DC sweep. The same
+  deck gave 0.81 uA with those capacitors moved to ground, and also with comparators 2 to
+  15 replaced by sources at the reset level. Holding vcp and vcn stiff (or adding 4 pF to
+  each) changed nothing, and holding ibm moved threshold 1 down by one 0.2 uA step. The
+  cascode rows now have a rail line (vss, or vdda in the PMOS row) between every two
+  tracks, at a track pitch of 1.0 um instead of 0.8 um, and a vss spine stands beside each
+  input spine. in1 now has 6.5 fF to other nets, 1.8 fF of it to the other inputs where
+  their tracks cross the input spines. In the same deck threshold 1 sits at 1.01 uA,
+  thresholds 2 to 5 and 11 to 14 within 0.02 uA of the DC sweep and threshold 15 0.19 uA
+  above it.
 - The array bench first swept the column in 0.25 uA steps and took over 10 minutes a
   sample, because ngspice under signoff fell back on gmin stepping at every point. It
   now takes 2 uA steps, which gave the same thresholds within 0.001 uA.
 
 Extracted wiring capacitance against the estimates it replaces, summed over every
 capacitor on the net (to the rails and to other nets), from ``signoff run
-signoff/mirror_array.toml`` (parasitics "c"):
+signoff/mirror_array.toml`` (parasitics "c") on the shielded drawing:
 
 ===========  =============  ==============  =================
 Net          Estimate (fF)  Extracted (fF)  To the rails (fF)
 ===========  =============  ==============  =================
 gn           300            125             104
-vbt          150            790             547
-ibm          150            153             99
-in1 to in15  20             37 to 41        6 to 15
+vbt          150            799             573
+ibm          150            161             125
+in1 to in15  20             49 to 56        38
 fs0 to fs4   none           33 to 134       10 to 34
 ===========  =============  ==============  =================
 
 vbt is the threshold master's gate line, which runs over all eight rows of the threshold
 grid. The gates of its 254 units (6 um2 each) still load it far more than the wiring. The
-comparator inputs carry about 20 fF more than the estimate, of which about 7 fF couples to
-the other inputs.
+comparator inputs carry about 30 fF more than the estimate, most of it to the shields, and
+1.8 to 2.0 fF to the other inputs (about 7 fF before the shields).
 
 Comparator with preamplifier and NMOS latch
 -------------------------------------------

@@ -16,6 +16,7 @@ set leg_cascode_w 7            ;# plus 2k for leg k
 
 # GRID
 set track 160                  ;# channel track pitch, 5 nm units
+set shielded_track 200         ;# room for a grounded metal2 line between two tracks
 set spine_pitch 200
 set gap 120
 set apart 100                  ;# ring to ring: wells merge, taps and contacts stay apart
@@ -80,10 +81,11 @@ proc shape {kind w l} {
 # and the tracks run right to one metal3 spine per net.
 set stubs {}
 set taps {}
+set shields {}
 set ports_below {}
 
-proc row {ybase x0 kind l ring units {gates rail} {space 0}} {
-    global stubs taps ports_below track gap apart
+proc row {ybase x0 kind l ring units {gates rail} {space 0} {shielded 0}} {
+    global stubs taps shields ports_below track shielded_track gap apart
     if {$space == 0} {set space $apart}
     set first ""
     set tall 0
@@ -143,6 +145,7 @@ proc row {ybase x0 kind l ring units {gates rail} {space 0}} {
     }
 
     # channel
+    set pitch [expr {$shielded ? $shielded_track : $track}]
     set nets {}
     foreach stub $pending {
         set net [lindex $stub 0]
@@ -151,12 +154,22 @@ proc row {ybase x0 kind l ring units {gates rail} {space 0}} {
     set base [expr {$ybase + $tall + $gap}]
     foreach stub $pending {
         lassign $stub net xv yv
-        set yt [expr {$base + [lsearch $nets $net] * $track}]
+        set yt [expr {$base + [lsearch $nets $net] * $pitch}]
         rect metal3 [expr {$xv - 30}] $yv [expr {$xv + 30}] $yt
         via2 $xv $yt
         lappend stubs [list $net $xv $yt]
     }
-    return [expr {$base + max([llength $nets] * $track, 2 * $gap) + $gap}]
+
+    # A comparator input swings by most of a volt while its neighbours integrate, so the
+    # tracks of the cascode rows get a line on the ring's net between each two.
+    if {$shielded} {
+        for {set i 1} {$i < [llength $nets]} {incr i} {
+            set ys [expr {$base + $i * $pitch - $pitch / 2}]
+            lappend taps [list $ring $x0 $ys 20]
+            lappend shields [list $ring $ys]
+        }
+    }
+    return [expr {$base + max([llength $nets] * $pitch, 2 * $gap) + $gap}]
 }
 
 # A row of dummies only
@@ -279,7 +292,7 @@ foreach leg [lindex $pattern 0] {
     set out [expr {$leg eq "dm" ? "d" : "in[string range $leg 1 end]"}]
     lappend units [list $copy_cascode_w $leg $out vcn]
 }
-set y [row [expr {$y + $gap}] 0 nfet $cascode_l vss $units]
+set y [row [expr {$y + $gap}] 0 nfet $cascode_l vss $units rail 0 1]
 set y [expr {$y + 4 * $gap}]
 
 # PMOS cascodes of the bias master, threshold master and legs
@@ -287,7 +300,7 @@ set units [list [list $bias_cascode_w bm ibm vcp] [list $master_cascode_w tm vbt
 for {set k 1} {$k <= $comparators} {incr k} {
     lappend units [list [expr {2 * $k + $leg_cascode_w}] p$k in$k vcp]
 }
-set y [row $y 0 pfet $cascode_l vdda $units rail $wells_apart]
+set y [row $y 0 pfet $cascode_l vdda $units rail $wells_apart 1]
 set y [expr {$y + 4 * $gap}]
 
 # PMOS bias master, standing-bias leg and bias-cancel legs
@@ -352,6 +365,24 @@ dict for {net ys} $reach {
     set low [expr {[tcl::mathfunc::min {*}$ys] - 80}]
     rect metal3 [expr {$xs - 40}] $low [expr {$xs + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 80}]
     set spine_low($net) $low
+}
+
+# The input spines run side by side across both cascode rows, so a ground spine stands
+# beside each, tied to the shield lines of the NMOS cascode row.
+set floor [tcl::mathfunc::min {*}[lmap net [dict keys $spines] {
+    expr {[string match {in[0-9]*} $net] ? $spine_low($net) : inf}}]]
+set ceiling [tcl::mathfunc::max {*}[lmap item $inputs {expr {[lindex $item 2] + 80}}]]
+foreach shield $shields {
+    lassign $shield net ys
+    if {$net eq "vss"} {set floor [expr {min($floor, $ys - 40)}]}
+}
+for {set i 0} {$i <= $first} {incr i} {
+    set xs [expr {$near + 2 * $spine_pitch * $i + $spine_pitch}]
+    rect metal3 [expr {$xs - 40}] $floor [expr {$xs + 40}] $ceiling
+    foreach shield $shields {
+        lassign $shield net ys
+        if {$net eq "vss"} {via2 $xs $ys}
+    }
 }
 
 # PINS
