@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
+import fcntl
+import hashlib
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -53,6 +56,14 @@ LOG_FAULTS = re.compile(
     re.IGNORECASE)
 
 
+# SHARED UNTRIMMED RUN
+# The store sits beside the run folders because signoff empties its output folder at the
+# start of every run, so no result of an earlier run can be read.
+SHARED_FOLDER = "shared_untrimmed"
+SHARED_FILES = ("before.txt", "before.log")
+INCLUDE = re.compile(r"""(?i)^\s*\.(include|inc|lib)\s+("[^"]*"|'[^']*'|\S+)(\s+\S+)?\s*$""")
+
+
 class TrimError(Exception):
     pass
 
@@ -91,6 +102,14 @@ def header_at(text, temp, vdd):
         raise TrimError(f"header has {len(temps)} .temp and {len(supplies)} .param vdd lines, expected 1 each")
     text = re.sub(r"(?im)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text)
     return re.sub(r"(?im)^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd:g}", text)
+
+
+def search_header(name, text):
+    """The header at the search conditions, less signoff's comment line that names this
+    run's temperature, so every temperature of one corner writes the same copy."""
+    body = "".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith("*"))
+    return (f"* Copy of {name} at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V for the trim search\n"
+            + header_at(body, SEARCH_TEMP, SEARCH_VDD))
 
 
 def header_conditions(text):
@@ -230,6 +249,111 @@ def run_decks(runs, jobs):
         raise TrimError("; ".join(failures))
 
 
+# RUN KEY
+def included(line, folder):
+    """The file that an .include or .lib line reads, or None for any other line."""
+    match = INCLUDE.match(line)
+    if not match or (match[1].lower() == "lib" and not match[3]):
+        return None
+    name = match[2].strip("\"'")
+    path = Path(name)
+    if not path.is_absolute():
+        path = next((place / name for place in (folder, ROOT) if (place / name).is_file()), folder / name)
+    return path
+
+
+def content_digest(path, known=None, chain=()):
+    """sha256 of a file's text with every include replaced by the digest of what it reads,
+    so the same contents give the same digest from any folder."""
+    known = {} if known is None else known
+    path = Path(path).resolve()
+    if path in known:
+        return known[path]
+    if path in chain:
+        raise TrimError(f"{path} includes itself")
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise TrimError(f"cannot read {path} for the run key: {error.strerror}")
+    digest = hashlib.sha256()
+    for line in data.decode("latin-1").splitlines():
+        target = included(line, path.parent)
+        if target is not None:
+            if not target.is_file():
+                raise TrimError(f"{path} includes {target}, which does not exist")
+            section = INCLUDE.match(line)[3] or ""
+            line = f".include sha256:{content_digest(target, known, chain + (path,))}{section}"
+        digest.update(line.encode("latin-1") + b"\n")
+    known[path] = digest.hexdigest()
+    return known[path]
+
+
+def run_key(deck_path, startup=None):
+    """The deck with everything it includes, and ngspice's start-up file when there is one."""
+    digest = hashlib.sha256(content_digest(deck_path).encode())
+    if startup is not None:
+        digest.update(b"spiceinit " + content_digest(startup).encode())
+    return digest.hexdigest()
+
+
+# SHARING
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def publish(place, key, folder):
+    """Copies the run's result into place and writes done.txt last, through a rename."""
+    lines = [f"key {key}", f"source {folder}"]
+    for name in SHARED_FILES + ("before.sp",):
+        shutil.copyfile(folder / name, place / name)
+        lines.append(f"{name} {file_digest(place / name)}")
+    (place / "done.tmp").write_text("\n".join(lines) + "\n")
+    os.replace(place / "done.tmp", place / "done.txt")
+
+
+def fetch(place, key, folder):
+    """Copies a finished result into folder after checking it whole; returns its source folder."""
+    try:
+        fields = dict(line.split(" ", 1) for line in (place / "done.txt").read_text().splitlines())
+    except (OSError, ValueError) as error:
+        raise TrimError(f"{place}/done.txt cannot be read: {error}")
+    if fields.get("key") != key or "source" not in fields:
+        raise TrimError(f"{place}/done.txt does not hold key {key} and its source")
+    for name in SHARED_FILES:
+        if name not in fields:
+            raise TrimError(f"{place}/done.txt lists no {name}")
+        if not (place / name).is_file() or file_digest(place / name) != fields[name]:
+            raise TrimError(f"shared {place / name} is missing or differs from the digest in done.txt")
+        shutil.copyfile(place / name, folder / name)
+    return fields["source"]
+
+
+def share_untrimmed(store, key, folder, simulate):
+    """The first caller for a key runs simulate(), which writes before.txt and before.log in
+    folder, and shares them. Others wait on the lock and copy them. Returns (place, source
+    folder, simulated here)."""
+    place = Path(store) / key
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place / "lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (place / "done.txt").exists():
+            return place, fetch(place, key, folder), False
+        if (place / "failed.txt").exists():
+            raise TrimError(f"the shared untrimmed run {place} failed: {(place / 'failed.txt').read_text().strip()}")
+        if (place / "owner.txt").exists():
+            raise TrimError(f"the shared untrimmed run {place}, started by {(place / 'owner.txt').read_text().strip()}, "
+                            "ended without a result")
+
+        (place / "owner.txt").write_text(f"{folder}, process {os.getpid()}\n")
+        try:
+            simulate()
+            publish(place, key, folder)
+        except BaseException as error:
+            (place / "failed.txt").write_text(f"{folder}: {str(error) or type(error).__name__}\n")
+            raise
+        return place, str(folder), True
+
+
 # BENCH
 def environment():
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
@@ -266,14 +390,11 @@ def run(jobs):
     if temp != env["SIGNOFF_TEMP"] or vdd != env["SIGNOFF_VDD"]:
         raise TrimError(f"header is at {temp:g} C and {vdd:g} V, the environment says "
                         f"{env['SIGNOFF_TEMP']:g} C and {env['SIGNOFF_VDD']:g} V")
-    at_search = temp == SEARCH_TEMP and vdd == SEARCH_VDD
 
     # The search runs on this corner's process and sample, with only .temp and vdd
     # changed, because the code is chosen once at 25 C and 1.8 V.
-    search_header = folder / "header_search.spice"
-    search_header.write_text(
-        f"* Copy of {header.name} at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V for the trim search\n"
-        + header_at(header_text, SEARCH_TEMP, SEARCH_VDD))
+    search = folder / "header_search.spice"
+    search.write_text(search_header(header.name, header_text))
 
     name = env["SIGNOFF_CORNER"]
     netlist = env["SIGNOFF_NETLIST"]
@@ -291,8 +412,14 @@ def run(jobs):
         (folder / f"{label}.sp").write_text(text)
         return folder / f"{label}.sp", folder / f"{label}.txt"
 
-    # Untrimmed at 25 C and 1.8 V, which sets the code and gives the errors before trim
-    run_decks([prepare("before", header if at_search else search_header, TRIM_MID, UNTRIMMED)], jobs)
+    # Untrimmed at 25 C and 1.8 V, which sets the code and gives the errors before trim.
+    # The three temperatures of a corner write the same deck, so the first run of it is
+    # shared through the key of its whole text.
+    untrimmed = prepare("before", search, TRIM_MID, UNTRIMMED)
+    startup = os.environ.get("SPICE_USERINIT_DIR")
+    key = run_key(untrimmed[0], Path(startup) / ".spiceinit" if startup else None)
+    place, source, simulated = share_untrimmed(folder.parent / SHARED_FOLDER, key, folder,
+                                               lambda: run_decks([untrimmed], jobs))
     before = read_thresholds(folder / "before.txt", windows["before"], (1, 15), UNTRIMMED)
     code = trim_code(before[15])
 
@@ -307,7 +434,9 @@ def run(jobs):
     (folder / "trim_summary.txt").write_text(
         f"corner {name}, process {env['SIGNOFF_PROCESS']}, {temp:g} C, {vdd:g} V, seed '{os.environ['SIGNOFF_SEED']}'\n"
         f"before, {SEARCH_TEMP:g} C, {SEARCH_VDD:g} V, trim {TRIM_MID}: T_1 {before[1]:.4f} uA, T_15 {before[15]:.4f} uA\n"
-        f"after, trim {code}: T_1 {after[1]:.4f} uA, T_15 {after[15]:.4f} uA\n"
+        + (f"before: simulated here, shared as {place}\n" if simulated else
+           f"before: read from {place}, simulated in {source}\n")
+        + f"after, trim {code}: T_1 {after[1]:.4f} uA, T_15 {after[15]:.4f} uA\n"
         f"ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s\n"
         + "".join(f"note: {name} reached its operating point only by the transient fallback\n" for name in fallback))
     return figures(before, after, code)

@@ -1,9 +1,12 @@
 import importlib.util
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
+import threading
+import time
 import unittest
 from pathlib import Path
 
@@ -187,6 +190,197 @@ class Netlist(unittest.TestCase):
         self.assertIn("set num_threads=1", lines)
         self.assertEqual([last - first + 1 for first, last in windows], [31, 31])
         self.assertGreater(stop, trim.edge_ns(windows[1][1] + 1) + trim.PERIOD_NS / 2)
+
+
+class SearchHeader(unittest.TestCase):
+    def test_same_copy_at_every_temperature(self):
+        cold = trim.search_header("header.spice", "* tt temp=-40\n" + HEADER.replace(".temp 25", ".temp -40"))
+        hot = trim.search_header("header.spice", "* tt temp=105\n" + HEADER.replace(".temp 25", ".temp 105"))
+        self.assertEqual(cold, hot)
+        self.assertNotIn("temp=", cold)
+        self.assertEqual(trim.header_conditions(cold), (25.0, 1.8))
+        self.assertIn(".option seed=1", cold)
+
+    def test_seed_stays_apart(self):
+        first = trim.search_header("header.spice", HEADER)
+        second = trim.search_header("header.spice", HEADER.replace("seed=1", "seed=2"))
+        self.assertNotEqual(first, second)
+
+
+class RunKey(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def tree(self, name, leaf="R1 a 0 1k\n"):
+        """A deck that includes a header, which includes a kit file by a quoted relative path."""
+        root = self.folder / name
+        (root / "kit" / "models").mkdir(parents=True)
+        (root / "kit" / "models" / "fet.spice").write_text(".model n nmos level=1\n")
+        (root / "kit" / "corner.spice").write_text('* corner\n.include "models/fet.spice"\n.lib lib.spice tt\n')
+        (root / "kit" / "lib.spice").write_text(".lib tt\n.param x=1\n.endl\n")
+        (root / "header.spice").write_text(f".include {root / 'kit' / 'corner.spice'}\n.temp 25\n")
+        (root / "leaf.sp").write_text(leaf)
+        (root / "before.sp").write_text(f"title\n.include {root / 'header.spice'}\n.include leaf.sp\n.end\n")
+        return root
+
+    def test_same_contents_in_two_folders_share_a_key(self):
+        first, second = self.tree("first"), self.tree("second")
+        self.assertEqual(trim.run_key(first / "before.sp"), trim.run_key(second / "before.sp"))
+
+    def test_any_included_file_changes_the_key(self):
+        root = self.tree("one")
+        base = trim.run_key(root / "before.sp")
+        for name in ("before.sp", "header.spice", "leaf.sp", "kit/corner.spice", "kit/models/fet.spice", "kit/lib.spice"):
+            path = root / name
+            text = path.read_text()
+            path.write_text(text + "* one more line\n")
+            self.assertNotEqual(trim.run_key(root / "before.sp"), base, name)
+            path.write_text(text)
+        self.assertEqual(trim.run_key(root / "before.sp"), base)
+
+    def test_startup_file_changes_the_key(self):
+        root = self.tree("one")
+        startup = root / ".spiceinit"
+        startup.write_text("set ngbehavior=hsa\n")
+        with_startup = trim.run_key(root / "before.sp", startup)
+        self.assertNotEqual(with_startup, trim.run_key(root / "before.sp"))
+        startup.write_text("set ngbehavior=ps\n")
+        self.assertNotEqual(with_startup, trim.run_key(root / "before.sp", startup))
+
+    def test_missing_include_fails(self):
+        root = self.tree("one")
+        (root / "kit" / "models" / "fet.spice").unlink()
+        with self.assertRaisesRegex(trim.TrimError, "fet.spice, which does not exist"):
+            trim.run_key(root / "before.sp")
+        (root / "kit" / "models" / "fet.spice").write_text(".model n nmos level=1\n")
+        with self.assertRaisesRegex(trim.TrimError, "cannot read"):
+            trim.run_key(root / "absent.sp")
+        with self.assertRaisesRegex(trim.TrimError, "cannot read"):
+            trim.run_key(root / "before.sp", root / "absent_spiceinit")
+
+    def test_include_loop_fails(self):
+        root = self.tree("one")
+        (root / "leaf.sp").write_text(".include before.sp\n")
+        with self.assertRaisesRegex(trim.TrimError, "includes itself"):
+            trim.run_key(root / "before.sp")
+
+
+class Sharing(unittest.TestCase):
+    KEY = "0123abcd"
+
+    def setUp(self):
+        self.base = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.base)
+        self.store = self.base / trim.SHARED_FOLDER
+        self.calls = []
+
+    def run_folder(self, name):
+        folder = self.base / name
+        folder.mkdir()
+        (folder / "before.sp").write_text(f"deck of {name}\n")
+        return folder
+
+    def simulate(self, folder, wave="time clk\n1 0\n", fail=None, wait=None):
+        def run():
+            self.calls.append(folder.name)
+            if wait:
+                wait()
+            if fail:
+                raise trim.TrimError(fail)
+            (folder / "before.txt").write_text(wave)
+            (folder / "before.log").write_text("Doing analysis at TEMP = 25\n")
+        return run
+
+    def test_second_caller_reads(self):
+        first, second = self.run_folder("temp_-40"), self.run_folder("temp_105")
+        place, source, simulated = trim.share_untrimmed(self.store, self.KEY, first, self.simulate(first))
+        self.assertTrue(simulated)
+        self.assertEqual(place, self.store / self.KEY)
+        got = trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
+        self.assertEqual(got, (place, str(first), False))
+        self.assertEqual(self.calls, ["temp_-40"])
+        self.assertEqual((second / "before.txt").read_text(), (first / "before.txt").read_text())
+        self.assertTrue((second / "before.log").is_file())
+        self.assertEqual((second / "before.sp").read_text(), "deck of temp_105\n")
+
+    def test_other_key_simulates(self):
+        first, second = self.run_folder("sample_1"), self.run_folder("sample_2")
+        trim.share_untrimmed(self.store, self.KEY, first, self.simulate(first, "time clk\n1 0\n"))
+        _, _, simulated = trim.share_untrimmed(self.store, "ffff0000", second, self.simulate(second, "time clk\n2 1\n"))
+        self.assertTrue(simulated)
+        self.assertEqual(self.calls, ["sample_1", "sample_2"])
+        self.assertEqual((second / "before.txt").read_text(), "time clk\n2 1\n")
+
+    def test_waiting_caller_reads_after_the_first_finishes(self):
+        first, second = self.run_folder("temp_-40"), self.run_folder("temp_25")
+        started, release, results = threading.Event(), threading.Event(), {}
+
+        def hold():
+            started.set()
+            release.wait(10)
+
+        def call(folder, simulate):
+            try:
+                results[folder.name] = trim.share_untrimmed(self.store, self.KEY, folder, simulate)
+            except trim.TrimError as error:
+                results[folder.name] = error
+
+        owner = threading.Thread(target=call, args=(first, self.simulate(first, wait=hold)))
+        owner.start()
+        self.assertTrue(started.wait(10))
+        waiter = threading.Thread(target=call, args=(second, self.simulate(second)))
+        waiter.start()
+        time.sleep(0.3)
+        self.assertTrue(waiter.is_alive())
+        release.set()
+        owner.join(10)
+        waiter.join(10)
+        self.assertEqual(self.calls, ["temp_-40"])
+        self.assertEqual(results["temp_25"][1:], (str(first), False))
+        self.assertEqual((second / "before.txt").read_text(), (first / "before.txt").read_text())
+
+    def test_failed_run_fails_every_reader(self):
+        first, second = self.run_folder("temp_-40"), self.run_folder("temp_25")
+        with self.assertRaisesRegex(trim.TrimError, "ngspice exited with 1"):
+            trim.share_untrimmed(self.store, self.KEY, first, self.simulate(first, fail="ngspice exited with 1"))
+        with self.assertRaisesRegex(trim.TrimError, "failed: .*temp_-40: ngspice exited with 1"):
+            trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
+        self.assertEqual(self.calls, ["temp_-40"])
+        self.assertFalse((second / "before.txt").exists())
+
+    def test_crashed_run_fails(self):
+        second = self.run_folder("temp_25")
+        place = self.store / self.KEY
+        place.mkdir(parents=True)
+        (place / "owner.txt").write_text("temp_-40, process 1\n")
+        with self.assertRaisesRegex(trim.TrimError, "started by temp_-40, process 1, ended without a result"):
+            trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
+        self.assertEqual(self.calls, [])
+
+    def shared(self):
+        first = self.run_folder("temp_-40")
+        trim.share_untrimmed(self.store, self.KEY, first, self.simulate(first))
+        return self.store / self.KEY, self.run_folder("temp_25")
+
+    def test_half_written_result_fails(self):
+        place, second = self.shared()
+        (place / "before.txt").write_text("time clk\n")
+        with self.assertRaisesRegex(trim.TrimError, "before.txt is missing or differs"):
+            trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
+        (place / "before.txt").unlink()
+        with self.assertRaisesRegex(trim.TrimError, "before.txt is missing or differs"):
+            trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
+        self.assertEqual(self.calls, ["temp_-40"])
+
+    def test_garbled_marker_fails(self):
+        place, second = self.shared()
+        marker = (place / "done.txt").read_text()
+        for text in ("", "garbled\n", marker.replace(self.KEY, "feed"), marker.replace("before.log", "other.log")):
+            (place / "done.txt").write_text(text)
+            with self.assertRaises(trim.TrimError, msg=text):
+                trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
+        self.assertEqual(self.calls, ["temp_-40"])
 
 
 class Ngspice(unittest.TestCase):
