@@ -60,16 +60,26 @@ Command benches
 ---------------
 
 - trim runs at three corners, each at -40, 25 and 105 C (the row's own `at`). Each run
-  takes one untrimmed deck at 25 C and 1.8 V with windows around T_1 and T_15 (1.5 LSB
+  needs one untrimmed deck at 25 C and 1.8 V with windows around T_1 and T_15 (1.5 LSB
   either side, 31 conversions each at 0.1 LSB), which sets the trim code and gives the
   errors before trim, then one trimmed deck at the run's own temperature and supply with
   windows around T_1 (1.5 LSB either side) and T_15 (1 LSB either side, 21 conversions).
-  Until commit ff1ee10 a run took up to three decks, with a separate search and an
-  untrimmed window at every temperature: 26 decks and about 1,500 conversions over the
-  nine runs, now 18 decks and about 1,200. The errors before trim are now reported at the
-  trim conditions only, as the production test measures them. The trimmed T_15 window
-  still gives the figure of every die that passes the row (0.75 LSB); a die past 1 LSB
-  fails the bench instead of printing a figure.
+  The untrimmed deck is the same for the three temperatures of a corner, so the first run
+  that needs it simulates it under a lock and the other two copy its waveform. They find
+  it by the sha256 of the deck and of every file it includes, in a folder beside the run
+  folders. That makes 12 decks over the nine runs instead of 18. The table above gives
+  129.7 CPU-minutes for trim's 18 decks, so about 43 should be saved in CI. At tt the
+  three runs took 32.5 CPU-minutes of ngspice instead of 52.3, with the same figures and
+  byte-identical waveforms (`signoff sim` runs trim_share and trim_main, the latter
+  with the bench of commit 96b5422, 2026-12-26, extracted array and schematic blocks).
+  The wall time stays about the same (17.6 and 18.8 minutes), because the runs that read
+  the untrimmed deck wait for it.
+- Until commit ff1ee10 a trim run took up to three decks, with a separate search and an
+  untrimmed window at every temperature (26 decks and about 1,500 conversions over the
+  nine runs). The errors before trim are reported at the trim conditions only, as the
+  production test measures them. The trimmed T_15 window still gives the figure of
+  every die that passes the row (0.75 LSB); a die past 1 LSB fails the bench instead of
+  printing a figure.
 - testmode runs once at tt: the DAC sweep of 81 codes with its three-cycle pipeline, the
   105-bit shift-out that carries the table, 20 conversions after exit, then a whole ramp
   for the thresholds that the table is compared with. Each part feeds a figure.
