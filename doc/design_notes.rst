@@ -479,20 +479,22 @@ Benches
 Model
 -----
 
-The model bench at tt (`signoff sim`, extracted array, commit debd129) finds thresholds 4
-to 15 within 0.05 LSB of the model at trim 8, the grid of its windows. Thresholds 1, 2 and
-3 sit 0.50, 0.30 and 0.30 uA above it, so the figure is 0.25 LSB against the 0.2 LSB
-limit. At ss (commit d05820f) the low thresholds sit up to 0.50 uA above and thresholds 12
-to 15 0.30 uA below the model, and at ff thresholds 1 and 2 sit 0.30 uA above and 12 to 15
-0.50 uA below: 0.25 LSB at both. Holding the comparator inputs at 0.7 V in the DC sweep
-instead of 0.9 V (the comparator's reset level is 0.74 V at tt) moves the thresholds by at
-most 0.03 uA. The model's offset and errors come from the array's DC sweep with the comparator
-inputs held at 0.9 V, plus one comparator's trip. The comparator alone, with its leg and
-copy set for thresholds 1, 8 and 15, trips 0.13, 0.09 and 0.09 uA low, so the comparator
-is not the cause. The trim bench shows the same rise at 25 C (T_1 at 1.30 uA at trim 16,
-where the DC sweep gives 0.77 uA). What lifts the lowest thresholds is in the input path
-and the array in operation at low column current, where the master's gate loop is
-slowest; this has not been traced further. The model's ENOB on a 0 to 31 uA sine near
-Nyquist is 2.55 bits at tt, because the delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA)
+The first model bench at tt (`signoff sim`, extracted array, commit debd129) found
+thresholds 4 to 15 within 0.05 LSB of the model at trim 8, the grid of its windows, but
+thresholds 1, 2 and 3 0.50, 0.30 and 0.30 uA above it, so the figure was 0.25 LSB against
+the 0.2 LSB limit. At ss (commit d05820f) the low thresholds sat up to 0.50 uA above and
+thresholds 12 to 15 0.30 uA below the model, and at ff thresholds 1 and 2 0.30 uA above and
+12 to 15 0.50 uA below, 0.25 LSB at both. The model's offset and errors come from the
+array's DC sweep, plus one comparator's trip, and neither the comparator (0.13, 0.09 and
+0.09 uA low at thresholds 1, 8 and 15 with its own leg and copy) nor the comparator inputs'
+hold level in the sweep (0.7 V or 0.9 V, at most 0.03 uA) explained the gap. The cause was
+the array's layout. The fourteen other comparator inputs couple into each input through
+the drawn tracks while they move during T_int, which no DC sweep sees (Mirror array
+layout). With rail lines between the cascode rows' tracks and ground spines beside the
+input spines, the bench gives 0.15 LSB at tt (threshold 1 0.30 uA and threshold 15 0.30 uA
+above the model, all others 0.10 uA above), 0.15 LSB at ss and 0.05 LSB at ff (`signoff
+sim` of the model bench at each corner, extracted array, commit 10062d2).
+
+The model's ENOB on a 0 to 31 uA sine near Nyquist is 2.57 bits at tt, because the delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA)
 turns the slope of the sine into an error of several LSB, as the sine bench sees on the
 transistors.

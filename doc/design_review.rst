@@ -319,6 +319,13 @@ K1 to K5 is mended yet.
      - Clamps on their own replica bias line, well decoupled, and narrower.
      - whole-circuit run probing vcp, vcn and gn during T_int at codes 1, 8 and 15
 
+K5 was run as its row asks, with a deck of the model bench's windows at trim 8 (tt, run by
+hand, extracted array). vcp rises by about 130 mV inside T_int at code 1, but holding vcp
+and vcn with ideal sources, or adding 4 pF to each, left threshold 1 where it was (1.21 uA
+against 0.80 uA from the DC sweep). The code-dependent error came from the array's drawn
+tracks instead, and is mended in the layout (design notes, Mirror array layout). The kick
+on vcp stays as a margin item, since it moves no threshold by a whole 0.2 uA step.
+
 The same reviewer reads the silent comparators 1 and 8 of the whole-circuit decision bench
 at ss as offset and an unsettled input adding up: the trip sits +0.6 to +0.75 uA off at ss,
 cold (K1), the input path leaves the 1 uA overdrive as a ripple at low master current, and
