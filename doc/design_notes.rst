@@ -440,6 +440,15 @@ Failures met on the way, all schematic runs:
   decision bench, while comparator 15 decides in 3.87 and 3.93 ns. Comparator 1 has not
   toggled at ss in any version, because its input is not settled at the edge. Both are
   open, see signoff/pending.
+- The nominal trip runs from -0.53 uA at ff to +0.59 uA at ss (design review K1). We
+  tried more capacitance on nr, as K1 suggests, in runs of the comparator_trip deck by
+  hand with the input wiring at 50 fF (the shielded array's figure) instead of 20 fF.
+  With 20 fF the trip sits at -0.03, +0.65 and -0.39 uA (tt, ss, ff). An ideal 50 fF on nr
+  gives +0.27, +0.93 and +0.87 uA, and 150 fF gives +0.35, +0.99 and +1.09 uA. So the
+  sampling switch's charge on nr was offsetting part of a larger error from the charge on
+  in and nb, and that error also depends on the corner. More capacitance alone narrows
+  the spread from 1.04 to 0.66 uA but moves every corner up, and it is not in the
+  circuit. The charge on in and nb has to be matched as well, for example by a replica.
 
 Benches
 -------
