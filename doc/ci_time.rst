@@ -67,8 +67,8 @@ Command benches
   The untrimmed deck is the same for the three temperatures of a corner, so the first run
   that needs it simulates it under a lock and the other two copy its waveform. They find
   it by the sha256 of the deck and of every file it includes, in a folder beside the run
-  folders. That makes 12 decks over the nine runs instead of 18. The table above gives
-  129.7 CPU-minutes for trim's 18 decks, so about 43 should be saved in CI. At tt the
+  folders. That makes 12 decks over the nine runs instead of 18. In CI trim's 12 decks took
+  96.1 CPU-minutes, against 129.7 for 18 decks in the CI run of 71d6d61. At tt the
   three runs took 32.5 CPU-minutes of ngspice instead of 52.3, with the same figures and
   byte-identical waveforms (`signoff sim` runs trim_share and trim_main, the latter
   with the bench of commit 96b5422, 2026-12-26, extracted array and schematic blocks).
@@ -152,3 +152,9 @@ and each equals the figure of the run named in the README. Since commit 71d6d61 
 test-mode bench runs its two decks at once, and the model bench its fifteen windows as
 three decks of five at once (11 minutes at tt instead of about 17, with the same figure).
 Both hold more than the one core that signoff plans for a command bench while they run.
+
+The CI run of commit 322af02 took 110 minutes of wall time and 695 CPU-minutes. The trim
+bench, now sharing its untrimmed deck, took 96 CPU-minutes instead of 130, but the
+trim-feed fault's three model runs took 69 instead of 53, because with the shielded array
+they now go through all their windows before they fail. The planted faults run after every
+row, and the model fault's three runs of about 20 minutes each set the end of the run.

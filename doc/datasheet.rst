@@ -120,9 +120,9 @@ trim takes out within its range.
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI run of commit 71d6d61 (``signoff run`` on
-signoff/rhiqcol.toml and signoff/mirror_array.toml), whose circuit is that of this commit
-and of the CI run of 542b6cd.
+Every figure below is from the CI run of commit 322af02 (``signoff run`` on
+signoff/rhiqcol.toml and signoff/mirror_array.toml), whose circuit is that of this commit,
+with the shielded mirror array.
 In every whole-circuit row the mirror array is simulated extracted from its layout
 (capacitance only) and the other blocks are schematics, marked "schematic, array
 extracted". The array's own row is wholly extracted. The rows marked stretch gate nothing.
@@ -145,7 +145,7 @@ judge the model alone (model_enob), and say so in their view.
    * - conversion_typical
      - 0 code errors, typical
      - ramp
-     - 0 of 170, DNL 0.10 LSB, threshold error 0.11 LSB
+     - 0 of 170, DNL 0.10 LSB, threshold error 0.24 LSB
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -169,15 +169,15 @@ judge the model alone (model_enob), and say so in their view.
    * - conversion_sine
      - 0 code errors
      - sine
-     - 8, aperture 9.9 ns
-     - 34
+     - 7, aperture 9.9 ns
+     - 39
      - 22, one missing code
      - schematic, array extracted
      - not met, open
    * - dnl_mismatch
      - 0.5 LSB, 8 fixed-seed mismatch samples
      - ramp
-     - 0.20 to 0.30 LSB
+     - 0.20 to 0.50 LSB (0.4985 at sample 2)
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -185,17 +185,17 @@ judge the model alone (model_enob), and say so in their view.
    * - decision_time
      - 8 ns at 0.5 LSB overdrive
      - decision
-     - 2.49 to 3.27 ns
-     - comparator 15 3.81 and 4.02 ns, comparators 1 and 8 never toggle
-     - no comparator toggles, no figure
+     - comparators 8 and 15 2.95 to 3.27 ns, comparator 1 3.16 ns above its threshold but stays high below it, no figure
+     - comparator 15 3.88 and 4.05 ns, comparators 1 and 8 never toggle
+     - comparator 15 1.51 and 1.96 ns, comparators 1 and 8 never toggle
      - schematic, array extracted
      - not met, open
    * - column_swing
      - 50 mV
      - colswing
-     - 5.8 mV
-     - 9.5 mV
-     - 2.9 mV
+     - 5.4 mV
+     - 9.1 mV
+     - 2.7 mV
      - schematic, array extracted
      - met
    * - power
@@ -217,9 +217,9 @@ judge the model alone (model_enob), and say so in their view.
    * - active_diode_stability
      - 45 deg minimum
      - gate_loop
-     - 73.6 deg at 0 uA, 64.7 deg at 40 uA
-     - 73.8, 63.7 deg
-     - 74.6, 67.8 deg
+     - 72.4 deg at 0 uA, 63.5 deg at 40 uA
+     - 72.6, 62.5 deg
+     - 73.5, 66.7 deg
      - schematic, array extracted
      - met
    * - dac_master_stability
@@ -241,15 +241,15 @@ judge the model alone (model_enob), and say so in their view.
    * - trim_full_scale
      - 0.75 LSB after trim, at -40, 25 and 105 C
      - trim
+     - 0.05 to 0.15 LSB (0.15 at -40 C)
+     - 0.05 to 0.25 LSB (0.25 at -40 C)
      - 0.05 LSB at each temperature
-     - 0.05 to 0.15 LSB
-     - 0.15 to 0.25 LSB (0.25 at 1.89 V, 25 and 105 C)
      - schematic, array extracted
      - met
    * - sequencer_thresholds
      - 0.5 LSB, typical
      - testmode
-     - 0.23 LSB, 0 invalid conversions after exit
+     - 0.27 LSB, 0 invalid conversions after exit
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -257,23 +257,23 @@ judge the model alone (model_enob), and say so in their view.
    * - model_thresholds
      - 0.2 LSB
      - model
-     - 0.25 LSB
-     - 0.25 LSB
-     - 0.25 LSB
+     - 0.15 LSB
+     - 0.15 LSB
+     - 0.05 LSB
      - model against schematic, array extracted
-     - not met, open
+     - met
    * - model_enob (stretch)
      - 3.8 bits minimum
      - model
-     - 2.55 bits
-     - 2.67 bits
-     - 2.48 bits
+     - 2.57 bits
+     - 2.61 bits
+     - 2.47 bits
      - model
      - not met
    * - sine_60msps (stretch)
      - 0 code errors at 60 MS/s
      - sine60
-     - 10 of 100, aperture 10.0 ns
+     - 9 of 100
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -321,39 +321,39 @@ judge the model alone (model_enob), and say so in their view.
    * - conversion_random (own row)
      - 0 code errors
      - random
-     - 5
-     - 16
-     - 18
+     - 2
+     - 22
+     - 11
      - schematic, array extracted
      - not met, open
    * - input_settling (own row)
      - 20 ns
      - input_step
-     - 31.6 ns
+     - 32.6 ns
      - 32.1 ns
-     - 36.1 ns
+     - 35.6 ns
      - schematic, array extracted
      - not met, open
    * - input_delay_spread (own row)
      - 0.8 ns
      - input_step
-     - 3.71 ns
-     - 3.59 ns
-     - 3.95 ns
+     - 3.73 ns
+     - 3.63 ns
+     - 3.97 ns
      - schematic, array extracted
      - not met, open
    * - gate_loop_margin (own row)
      - 60 deg minimum
      - gate_loop
-     - 64.7 deg (worst of 0 and 40 uA)
-     - 63.7 deg
-     - 67.8 deg
+     - 63.5 deg (worst of 0 and 40 uA)
+     - 62.5 deg
+     - 66.7 deg
      - schematic, array extracted
      - met
    * - array_dnl (mirror array alone)
      - 0.5 LSB, 8 fixed-seed mismatch samples
      - array
-     - 0.15 to 0.32 LSB
+     - 0.18 to 0.41 LSB (shielded drawing; its device order, and so its mismatch draws, changed)
      - (typical only)
      - (typical only)
      - extracted
@@ -365,22 +365,21 @@ run.
 Transfer curve and DNL
 ----------------------
 
-The transfer curve and DNL below come from one run of the ramp bench made for this
-datasheet: ``signoff sim signoff/rhiqcol.toml ramp --corner tt_025C_1v80 --samples 0 -j 1
---out build/signoff/ds_ramp`` at commit cd165fa, whose circuit is that of the CI run, with
-the mirror array extracted from build/layout/mirror_array.gds (``make layout``) and the
-other blocks schematic, nominal devices and trim 16. The plots are drawn by
-scripts/plot_ramp.py (``make datasheet-plots``).
+The transfer curve and DNL below come from the ramp bench at tt_025C_1v80 in the CI run of
+commit 322af02, with the mirror array extracted from build/layout/mirror_array.gds (``make
+layout``) and the other blocks schematic, nominal devices and trim 16. The plots are drawn
+by scripts/plot_ramp.py (``make datasheet-plots DS_RAMP=...`` on that run's folder; ``make
+datasheet-runs`` makes a run of its own, ds_ramp).
 
 The ramp runs from -0.9 to 33 uA in 170 conversions of 0.2 uA (0.1 LSB), so a threshold is
 resolved to 0.1 LSB and the DNL comes in steps of 0.1 LSB. The run converted all 170 inputs
 with no code error and no missing code. The largest DNL is 0.10 LSB and the largest
-threshold error 0.11 LSB, which agrees with the CI run.
+threshold error 0.24 LSB.
 
 .. figure:: transfer_tt.png
    :width: 70%
 
-   Transfer curve at tt_025C_1v80 (ramp bench, array extracted, run ds_ramp).
+   Transfer curve at tt_025C_1v80 (ramp bench, array extracted, CI run of 322af02).
 
 .. figure:: dnl_tt.png
    :width: 70%
@@ -390,26 +389,26 @@ threshold error 0.11 LSB, which agrees with the CI run.
 ===  ============  ================  ===========
 k    Ideal (uA)    Simulated (uA)    Error (LSB)
 ===  ============  ================  ===========
-1    1.0           1.21              +0.10
-2    3.0           3.21              +0.11
-3    5.0           5.22              +0.11
+1    1.0           1.01              +0.00
+2    3.0           3.01              +0.01
+3    5.0           5.02              +0.01
 4    7.0           7.02              +0.01
 5    9.0           9.03              +0.01
 6    11.0          11.04             +0.02
 7    13.0          13.04             +0.02
 8    15.0          15.05             +0.02
 9    17.0          17.05             +0.03
-10   19.0          18.86             -0.07
-11   21.0          20.86             -0.07
-12   23.0          22.87             -0.06
-13   25.0          24.88             -0.06
-14   27.0          26.88             -0.06
-15   29.0          29.09             +0.04
+10   19.0          19.06             +0.03
+11   21.0          21.06             +0.03
+12   23.0          23.07             +0.04
+13   25.0          25.28             +0.14
+14   27.0          27.28             +0.14
+15   29.0          29.49             +0.24
 ===  ============  ================  ===========
 
-The zero-scale error is thus +0.10 LSB and the full-scale error +0.04 LSB at trim 16 on
-nominal devices. With mismatch the offset common to all thresholds reaches 1.05 LSB in the
-CI run's eight samples, which the trim takes out only as far as it is a gain error.
+The zero-scale error is thus +0.00 LSB and the full-scale error +0.24 LSB at trim 16 on
+nominal devices. With mismatch the offset common to all thresholds reaches about 1 LSB in
+the CI run's eight samples, which the trim takes out only as far as it is a gain error.
 
 Output timing and latency
 -------------------------
@@ -419,7 +418,7 @@ code on the next rising edge. The code of the conversion sampled at rising edge 
 therefore on d[3:0] from just after rising edge n + 1 until just after edge n + 2, one clock
 period of latency.
 
-In the ramp run above (ds_ramp, tt_025C_1v80, 50 fF on each output) every one of the 26
+In the ramp run above (CI run of 322af02, tt_025C_1v80, 50 fF on each output) every one of the 26
 transitions of d[3:0] came 0.64 to 0.69 ns after the rising edge of clk, both taken at half
 the supply at the pins (scripts/output_timing.py). The outputs then hold for the rest of the
 period. A receiver clocked by the same clk can take d on the next rising edge if its hold
@@ -467,46 +466,45 @@ flip-flops register on the one after.
    :width: 100%
 
    A whole sequence (top) and the first two entries shifted out on tdo (bottom), from the
-   testmode bench at tt_025C_1v80 (run ds_testmode, array extracted, trim 16, 32 uA on the
+   testmode bench at tt_025C_1v80 (CI run of 322af02, array extracted, trim 16, 32 uA on the
    column), drawn by scripts/plot_testmode.py. Levels are read at half the supply.
 
-The drawing comes from ``signoff sim signoff/rhiqcol.toml testmode --corner tt_025C_1v80
---samples 0 -j 1 --out build/signoff/ds_testmode`` at commit cd165fa. That bench runs the
+The drawing comes from the testmode bench in the CI run of commit 322af02. That bench runs the
 sequencer RTL in Icarus through d_cosim around the whole circuit (mirror array extracted,
 other blocks schematic), with 0.1 ns input delay, 0.35 ns clock to output and 0.5 ns
 output edges in the bridges and 1 kohm in series with every driven pin. It compares each
 threshold that the sequencer finds with the one that a ramp of the same circuit finds.
 
 The run gave this table, shown beside the thresholds of the bench's own ramp, which
-agree with run ds_ramp above.
+are those of the ramp above.
 
 ===  =====  ==============  ===========  ==========
 k    Code   Sequencer (uA)  Ramp (uA)    Gap (LSB)
 ===  =====  ==============  ===========  ==========
-1    3      1.25            1.21         0.02
-2    6      2.75            3.21         0.23
-3    10     4.75            5.22         0.23
+1    2      0.75            1.01         0.13
+2    6      2.75            3.01         0.13
+3    10     4.75            5.02         0.13
 4    14     6.75            7.02         0.14
 5    18     8.75            9.03         0.14
 6    22     10.75           11.04        0.14
 7    26     12.75           13.04        0.15
 8    30     14.75           15.05        0.15
 9    34     16.75           17.05        0.15
-10   38     18.75           18.86        0.05
-11   42     20.75           20.86        0.06
-12   46     22.75           22.87        0.06
-13   50     24.75           24.88        0.06
-14   54     26.75           26.88        0.07
-15   58     28.75           29.09        0.17
+10   38     18.75           19.06        0.15
+11   42     20.75           21.06        0.16
+12   46     22.75           23.07        0.16
+13   50     24.75           25.28        0.26
+14   54     26.75           27.28        0.27
+15   59     29.25           29.49        0.12
 ===  =====  ==============  ===========  ==========
 
-Every threshold that the sequencer finds lies within 0.234 LSB of the ramp's (threshold 3),
-against 0.5 LSB, which agrees with the CI run. Fourteen of the fifteen read 0.25 uA under
-their ideal value and threshold 1 reads 0.25 uA over it.
+Every threshold that the sequencer finds lies within 0.27 LSB of the ramp's (threshold 14),
+against 0.5 LSB. Fourteen of the fifteen read 0.25 uA under their ideal value and
+threshold 15 reads 0.25 uA over it.
 
 After test falls, the column node has to recover from the park clamp before conversions
 are valid again. The bench lowers start with 32 uA on the column and counts the
-conversions up to the last one that differs from code 15. In run ds_testmode none did, so
+conversions up to the last one that differs from code 15. In that run none did, so
 the first conversion sampled after test falls is already valid (tt only).
 
 Threshold table
@@ -551,16 +549,16 @@ at every temperature and supply:
 The full-scale error before trim is (T_15 - 29 uA) / 2 uA, and the zero-scale error is
 (T_1 - 1 uA) / 2 uA. The zero scale has no trim of its own and follows the gain.
 
-As a worked example we take the table of the run ds_testmode above (tt_025C_1v80, trim 16,
-nominal devices). Its last seven bits on tdo are 0111010, so code_15 = 58 and
-T_15 = (58 - 0.5) x 0.5 uA = 28.75 uA, a full-scale error of -0.125 LSB. Then
-n = 116 x 29 / 28.75 - 100 = 17.01, which rounds to n = 17, applied as trim[4:0] = 10001.
-By the trim law and the table's reading, T_15 becomes 28.75 x 117 / 116 = 29.00 uA.
+As a worked example we take the table of the testmode run above (tt_025C_1v80, trim 16,
+nominal devices). Its last seven bits on tdo are 0111011, so code_15 = 59 and
+T_15 = (59 - 0.5) x 0.5 uA = 29.25 uA, a full-scale error of +0.125 LSB. Then
+n = 116 x 29 / 29.25 - 100 = 15.01, which rounds to n = 15, applied as trim[4:0] = 01111.
+By the trim law and the table's reading, T_15 becomes 29.25 x 115 / 116 = 29.00 uA.
 
-The ramp of the same circuit puts T_15 at 29.09 uA at trim 16 (run ds_ramp), so the best
-code is 16 and the table's choice is one step off. At n = 17 the ramp's T_15 would be
-29.34 uA by the trim law, a full-scale error of +0.17 LSB and within the 0.75 LSB of
-trim_full_scale. We have not simulated the circuit at n = 17. Because
+The ramp of the same circuit puts T_15 at 29.49 uA at trim 16, so the best code is 14 and
+the table's choice is one step off. At n = 15 the ramp's T_15 would be 29.24 uA by the
+trim law, a full-scale error of +0.12 LSB and within the 0.75 LSB of trim_full_scale. We
+have not simulated the circuit at n = 15. Because
 the table reads T_15 only to 0.5 uA, two trim steps, the chosen code can be one step from
 the best one. The trim bench chooses its code from a ramp around T_15 instead of the
 sequencer's table, so the trim figures in the electrical table do not include this step.
@@ -595,25 +593,23 @@ and the attempts made on it, and each limits how the quantizer can be used today
 - Delay from the column. The small-step delay from col to the comparator inputs falls
   from about 10.6 ns at 2 uA to 6.7 ns at 30 uA (tt), a spread of 3.6 to 4.0 ns against
   0.8 ns. The effective sampling instant thus moves with the input, and a sine at 5.2 MHz
-  gives 8 to 34 code errors in 100 conversions. The design review judges this spread out
+  gives 7 to 39 code errors in 100 conversions. The design review judges this spread out
   of reach within the power budget with the present master, so the row stays printed as
   unmet with its best figure (2.35 ns, on an earlier input path).
 - Slow and fast corners. At ss_n40C_1v71 the ramp gives 8 code errors, and in the
-  decision bench comparators 1 and 8 do not toggle with 0.5 LSB overdrive. At
-  ff_105C_1v89 no comparator toggles there. The comparator's nominal trip point moves from
-  -0.53 uA at ff to +0.59 uA at ss (comparator_trip bench, schematic), and this adds
-  to an input that has not settled at low current. A decision within 8 ns is shown only
-  at tt and for comparator 15 at ss.
+  decision bench comparators 1 and 8 do not toggle with 0.5 LSB overdrive, at ss and at
+  ff. At tt comparator 1 stays high with its input 1 uA under its threshold, so the
+  decision row has no figure at any corner. The comparator's nominal trip point moves
+  from -0.53 uA at ff to +0.59 uA at ss (comparator_trip bench, schematic), and this adds
+  to an input that has not settled at low current. Comparators 8 and 15 decide within
+  3.3 ns at tt and comparator 15 within 4.1 ns at ss.
 - Offset common to all thresholds. It moves by 0.107 LSB between the corners against a
   budget of 0.1 LSB. No row prints it.
 - Gate loop at a crossing. At ss devices with 105 C and 1.71 V the gate loop keeps
   57.3 degrees at 40 uA, under its own 60 degree budget, and M1 keeps only 24 mV over
   saturation at full scale. The locked 45 degree row is met.
 - Model agreement. The real-number model's thresholds agree with the transistors' within
-  0.25 LSB at trim 8, against 0.2 LSB, at every corner. The lowest thresholds sit up to
-  0.5 uA above the model and, at ss and ff, the highest up to 0.5 uA below. The model takes
-  its offset and errors from a DC sweep of the array and one comparator's trip, which do
-  not see the input path and array in operation at the ends of the range. The model's own
-  ENOB near Nyquist is 2.5 to 2.7 bits, under the 3.8-bit stretch goal, because it carries
-  the input path's current-dependent delay.
-- 60 MS/s (stretch). The sine at 60 MS/s gives 10 code errors in 100 at tt.
+  0.15, 0.15 and 0.05 LSB at trim 8 (tt, ss, ff), against 0.2 LSB. The model's own ENOB
+  near Nyquist is 2.5 to 2.6 bits, under the 3.8-bit stretch goal, because it carries the
+  input path's current-dependent delay.
+- 60 MS/s (stretch). The sine at 60 MS/s gives 9 code errors in 100 at tt.

@@ -256,7 +256,9 @@ cascode rows, two pitches apart, and all other spines stand right of the widest 
 
 The array's own row (array_dnl, benches/array.sp, extracted, ``signoff run
 signoff/mirror_array.toml``) gave a largest absolute DNL of 0.16 to 0.32 LSB over its eight
-fixed-seed mismatch samples at tt, against 0.5 LSB. With nominal devices the same bench
+fixed-seed mismatch samples at tt, against 0.5 LSB. The shielded drawing gives 0.18 to
+0.41 LSB (CI run of 322af02). Extraction numbers its devices afresh, so the same seeds now
+draw other mismatch, and the whole-circuit ramp's sample 2 went from 0.30 to 0.4985 LSB. With nominal devices the same bench
 gives 0.002 LSB at tt and 0.017 LSB at ss and ff, with threshold 15 at 29.00, 28.77 and
 29.14 uA (``signoff sim signoff/mirror_array.toml array --samples 0`` at the three
 corners). The whole-circuit ramp with the extracted array (``signoff sim

@@ -59,7 +59,8 @@ def table(runs):
         if bench == OUTSIDE:
             detail = f"{len(items)} calls"
         else:
-            detail = ", ".join(f"{run} {seconds / 60:.1f}" for run, seconds in sorted(items))
+            # literal, since a run name such as ss_n40C_1v71_temp_-40 reads as a link in rst
+            detail = ", ".join(f"``{run}`` {seconds / 60:.1f}" for run, seconds in sorted(items))
         rows.append((bench, len(items), minutes, detail))
     return rows, total / 60
 

@@ -27,6 +27,12 @@ class CpuTable(unittest.TestCase):
         # the costlier bench comes first whichever way round
         self.assertEqual(one[0][0][0], "ramp")
 
+    def test_run_names_are_literal(self):
+        trim = "60.0 0.0 60.0 ngspice -b before.sp :: /p/build/signoff/rhiqcol/spec/trim/ss_n40C_1v71_temp_-40"
+        text = cpu_table.rst(*cpu_table.table(cpu_table.read_log([trim, LOOP_TT])))
+        self.assertIn("``ss_n40C_1v71_temp_-40`` 1.0", text)
+        self.assertIn("``tt_025C_1v80`` 0.1", text)
+
     def test_garbled_line_fails(self):
         with self.assertRaises(cpu_table.TableError):
             cpu_table.read_log([RAMP_TT, "236.62 1.78 ngspice -b run.sp"])

@@ -29,50 +29,52 @@ DAC; doc/test_mode.rst gives its timing and the trim procedure.
 
 ## Results
 
-Figures are from the CI run of commit 71d6d61 (.ci/run on a clean clone with an empty
-HOME, 2026-12-26), whose circuit and benches are those of this commit except where a line
-says otherwise. The circuit is that of the CI run of 542b6cd, and every row that both runs
-judged gave the same figure, except the trim row, whose bench changed. The mirror array is
-simulated extracted from its layout in every row (C only); the other blocks are schematics. Rows that are not met are listed, with their best
-figures and the attempts made, in signoff/pending. Design reviews of the changed input path
-and comparator are in doc/design_review.rst; neither's findings are mended yet.
+Figures are from the CI run of commit 322af02 (.ci/run on a clean clone with an empty
+HOME, 2026-12-26), whose circuit and benches are those of this commit. Its mirror array
+has rail lines between the comparator inputs' tracks and ground spines beside their
+spines (design notes, Mirror array layout). The mirror array is simulated extracted from
+its layout in every row (C only); the other blocks are schematics. Rows that are not met
+are listed, with their best figures and the attempts made, in signoff/pending. Design
+reviews of the changed input path and comparator are in doc/design_review.rst; neither's
+findings are mended yet.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| conversion_typical | 0 code errors | 0 of 170, no missing code, DNL 0.10 LSB, threshold error 0.11 LSB | ramp, tt |
-| conversion_ramp | 0 code errors | tt 0, ff 0, ss 8 (threshold error 0.51 LSB): **not met at ss** | ramp |
+| conversion_typical | 0 code errors | 0 of 170, no missing code, DNL 0.10 LSB, threshold error 0.24 LSB | ramp, tt |
+| conversion_ramp | 0 code errors | tt 0, ff 0, ss 8 (thresholds about 0.9 uA high at low codes): **not met at ss** | ramp |
 | no_missing_codes | 0 | 0 at every corner | ramp |
-| dnl_mismatch | 0.5 LSB, 8 samples | 0.20 to 0.30 LSB: met. The same samples give 0 to 80 code errors, because the offset common to all thresholds reaches 1.05 LSB (design review I2) | ramp, tt, samples 1 to 8 |
-| conversion_sine | 0 code errors | tt 8, ss 34, ff 22 (one missing code at ff), aperture 9.9 ns, the top of its fit range: **not met** | sine |
-| decision_time | 8 ns | tt 2.49 to 3.27 ns; ss 3.81 and 4.02 ns for comparator 15, comparators 1 and 8 do not toggle; ff no comparator toggles: **not met** | decision |
-| column_swing | 50 mV | 5.8, 9.5, 2.9 mV (tt, ss, ff) | colswing |
+| dnl_mismatch | 0.5 LSB, 8 samples | 0.20 to 0.4985 LSB: met, with little margin in sample 2. The same samples give 0 to 69 code errors, because the offset common to all thresholds reaches about 1 LSB (design review I2) | ramp, tt, samples 1 to 8 |
+| conversion_sine | 0 code errors | tt 7, ss 39, ff 22 (one missing code at ff): **not met** | sine |
+| decision_time | 8 ns | no figure at any corner: **not met**. tt: comparators 8 and 15 2.95 to 3.27 ns, comparator 1 3.16 ns above its threshold but it stays high 1 uA below it; ss: comparator 15 3.88 and 4.05 ns, 1 and 8 do not toggle; ff: comparator 15 1.51 and 1.96 ns, 1 and 8 do not toggle | decision |
+| column_swing | 50 mV | 5.4, 9.1, 2.7 mV (tt, ss, ff) | colswing |
 | power | 2.5 mW | 1.84 mW at tt | power |
 | rgc_stability | 45 deg | 89.9, 90.4, 89.7 deg | rgc_loop |
-| active_diode_stability | 45 deg | 73.6, 73.8, 74.6 deg at 0 uA; 64.7, 63.7, 67.8 deg at 40 uA | gate_loop |
+| active_diode_stability | 45 deg | 72.4, 72.6, 73.5 deg at 0 uA; 63.5, 62.5, 66.7 deg at 40 uA | gate_loop |
 | dac_master_stability | 45 deg | 75.2, 71.3, 81.8 deg | dac_loop |
 | input_startup | 0 levels off | 0 at every corner | startup |
-| array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.15 to 0.32 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
-| trim_full_scale | 0.75 LSB | 0.05 to 0.25 LSB after trim, at each corner at -40, 25 and 105 C (0.25 LSB at ff, 1.89 V, 25 and 105 C; the code is chosen at 25 C and 1.8 V) | trim |
-| sine_60msps (stretch) | 0 code errors | 10 of 100, aperture 10.0 ns: not met | sine60, tt |
-| sequencer_thresholds | 0.5 LSB | 0.23 LSB, 0 invalid conversions after exit | testmode, tt |
-| model_thresholds | 0.2 LSB | 0.25 LSB at tt, ss and ff: **not met**. Transistor thresholds against the model at trim 8; the lowest thresholds sit up to 0.5 uA above the model and, at ss and ff, the highest up to 0.5 uA below (design notes, Model) | model (model against schematic with the extracted array) |
-| model_enob (stretch) | 3.8 bits | 2.55, 2.67, 2.48 bits (tt, ss, ff), the model's own figure on a 0 to 31 uA sine near Nyquist: not met, gates nothing. The delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA) costs it over a bit | model (model) |
+| array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.18 to 0.41 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
+| trim_full_scale | 0.75 LSB | 0.05 to 0.25 LSB after trim, at each corner at -40, 25 and 105 C (0.25 LSB at ss, -40 C; the code is chosen at 25 C and 1.8 V) | trim |
+| sine_60msps (stretch) | 0 code errors | 9 of 100: not met | sine60, tt |
+| sequencer_thresholds | 0.5 LSB | 0.27 LSB, 0 invalid conversions after exit | testmode, tt |
+| model_thresholds | 0.2 LSB | 0.15, 0.15, 0.05 LSB (tt, ss, ff): met. Transistor thresholds against the model at trim 8 (design notes, Model) | model (model against schematic with the extracted array) |
+| model_enob (stretch) | 3.8 bits | 2.57, 2.61, 2.47 bits (tt, ss, ff), the model's own figure on a 0 to 31 uA sine near Nyquist: not met, gates nothing. The delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA) costs it over a bit | model (model) |
 | logic_routed | 0 violations | 0 | logic_flow (routed layout) |
 | logic_slack_slow, logic_slack_fast | 0 ns | 0.191 ns and 0.190 ns, routed and extracted, 5% derate (hold and removal bind) | logic_flow |
-| conversion_random (own row) | 0 code errors | tt 5, ss 16, ff 18: **not met** | random |
-| input_settling (own row) | 20 ns | 31.6, 32.1, 36.1 ns: **not met** | input_step |
-| input_delay_spread (own row) | 0.8 ns | 3.71, 3.59, 3.95 ns: **not met** | input_step |
-| gate_loop_margin (own row) | 60 deg | 63.7 to 74.6 deg | gate_loop |
+| conversion_random (own row) | 0 code errors | tt 2, ss 22, ff 11: **not met** | random |
+| input_settling (own row) | 20 ns | 32.6, 32.1, 35.6 ns: **not met** | input_step |
+| input_delay_spread (own row) | 0.8 ns | 3.73, 3.63, 3.97 ns: **not met** | input_step |
+| gate_loop_margin (own row) | 60 deg | 62.5 to 73.5 deg | gate_loop |
 | logic_bench | 0 failures | 0 in 5621 checks over 7 cases, sequencer RTL around the real-number model | logic_bench (RTL and model) |
 | logic_reset | 0 unknown outputs | 0 in 226 checks | logic_reset (RTL) |
 
 That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF FAIL for rhiqcol, whose
-one check outside the pending list was the trim-feed fault: signoff counts a fault only on
-a row that passes without it, and model_thresholds does not. Its pending row
-(rhiqcol:faults:trim_bit4_feed_half) was added after the run and has not been through CI.
-The CI run took 103 minutes of wall time and 693 CPU-minutes on this machine (8 cores),
-686 of them in ngspice, against a budget of 150 CPU-minutes: **over budget**, so a 2-core
-machine would need about 5.8 hours. doc/ci_time.rst has the table per bench and run,
+one check outside the pending list was the trim-feed fault. model_thresholds now passes
+without it, and with it the model bench finds a threshold outside its window and exits
+with an error instead of printing a figure, which signoff does not count as a catch. Its
+pending row (rhiqcol:faults:trim_bit4_feed_half) was added after the run, so rhiqcol
+should end OPEN, which has not been through CI. The CI run took 110 minutes of wall time
+and 695 CPU-minutes on this machine (8 cores), 687 of them in ngspice, against a budget
+of 150 CPU-minutes: **over budget**, so a 2-core machine would need about 5.8 hours. doc/ci_time.rst has the table per bench and run,
 the profile of a whole-circuit run and the attempts made. A whole-circuit ramp takes 18 to
 22 CPU-minutes. The headroom tables are in doc/headroom.rst, the crossings in
 doc/crossings.rst, the layout picture in doc/mirror_array.png, and the datasheet in
