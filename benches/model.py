@@ -253,8 +253,10 @@ def window_deck(header, netlist, others, top, code, points, stop, name="windows"
     return leaf_netlist.ramp_deck(title, header, netlist, others, top, code, points, stop, f"{name}.txt")
 
 
-def window_levels(path, windows, centers, first_k=1):
-    """Transistor threshold k from window k, each the midpoint of its code transition."""
+def window_levels(path, windows, centers, first_k=1, outside_ok=False):
+    """Transistor threshold k from window k, each the midpoint of its code transition. With
+    outside_ok, a threshold that its window does not hold comes back as +1 or -1, the side of
+    the window it lies on, instead of failing the bench."""
     # The flip-flops' outputs settle only during the warm-up, so the read starts after it
     try:
         wave = measure.parse_file(str(path))
@@ -273,11 +275,36 @@ def window_levels(path, windows, centers, first_k=1):
         first, end = first - WARMUP, end - WARMUP
         level = measure.thresholds(inputs[first:end + 1], codes[first:end + 1])[k - 1]
         if level is None:
-            seen = " ".join(map(str, sorted(set(codes[first:end + 1]))))
+            seen = sorted(set(codes[first:end + 1]))
+            if outside_ok and seen and (max(seen) < k or min(seen) >= k):
+                found.append(1 if max(seen) < k else -1)
+                continue
+            seen = " ".join(map(str, seen))
             raise BenchError(f"threshold {k} lies more than {WINDOW_STEPS // 2 * STEP_UA / LSB_UA:.1f} LSB "
                              f"from the model's {center:.3f} uA (codes seen: {seen})")
         found.append(level)
     return found
+
+
+def outside_gap_lsb():
+    """The least gap of a threshold that lies outside its window: past the window's last
+    input by at least half a step, as a midpoint would be."""
+    return (WINDOW_STEPS // 2 * STEP_UA + STEP_UA / 2) / LSB_UA
+
+
+def worst_gap_lsb(model, transistor):
+    """Largest gap in LSB, and the number of thresholds that lay outside their windows, which
+    count with the least gap they can have."""
+    gaps, outside = [], 0
+    for a, b in zip(model, transistor):
+        if isinstance(b, int):
+            gaps.append(outside_gap_lsb())
+            outside += 1
+        else:
+            gaps.append(abs(b - a) / LSB_UA)
+    if len(gaps) != LEVELS:
+        raise BenchError(f"{len(gaps)} thresholds, expected {LEVELS}")
+    return max(gaps), outside
 
 
 def model_levels(parameter_file, trim, folder):
@@ -345,13 +372,22 @@ def measure_corner(env):
     run_parallel(folder, decks)
     transistor = []
     for (name, _), (windows, ks) in zip(decks, schedules):
-        transistor += window_levels(folder / f"{name}.txt", windows, [model[k] for k in ks], ks[0] + 1)
+        transistor += window_levels(folder / f"{name}.txt", windows, [model[k] for k in ks], ks[0] + 1,
+                                    outside_ok=True)
+    worst, outside = worst_gap_lsb(model, transistor)
 
     with open(folder / "model_summary.txt", "w") as out:
         out.write(f"trim {TRIM_CHECK}: k, model uA, transistors uA, gap LSB\n")
         for k, (a, b) in enumerate(zip(model, transistor), start=1):
-            out.write(f"{k:2d} {a:8.4f} {b:8.4f} {(b - a) / LSB_UA:+.4f}\n")
-    return [("threshold_error_lsb", model_sim.threshold_error_lsb(model, transistor)),
+            if isinstance(b, int):
+                side = "above" if b > 0 else "below"
+                out.write(f"{k:2d} {a:8.4f} outside its window, at least {outside_gap_lsb():.2f} LSB {side}\n")
+            else:
+                out.write(f"{k:2d} {a:8.4f} {b:8.4f} {(b - a) / LSB_UA:+.4f}\n")
+    # A threshold outside its window counts with the least gap it can have, so the figure
+    # is then a lower bound, and thresholds_outside says so
+    return [("threshold_error_lsb", worst),
+            ("thresholds_outside", outside),
             ("enob_bits", enob),
             ("comparator_offset_ua", trip - COMPARATOR_IDEAL_UA),
             ("trim_step", values["trim_step"][0]),

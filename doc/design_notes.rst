@@ -506,6 +506,14 @@ input spines, the bench gives 0.15 LSB at tt (threshold 1 0.30 uA and threshold 
 above the model, all others 0.10 uA above), 0.15 LSB at ss and 0.05 LSB at ff (`signoff
 sim` of the model bench at each corner, extracted array, commit 10062d2).
 
+A threshold that lies outside its window used to stop the bench with an error, so the
+trim-feed fault, which moves twelve thresholds out of their windows at tt, gave the row no
+figure, and signoff counted no catch (CI run of 322af02). The bench now counts such a
+threshold with the least gap it can have, 0.35 LSB for a window of 0.3 LSB either side,
+and prints how many there were (thresholds_outside), so the figure is then a lower
+bound. A wider window for each would measure the gap, but at about 25 conversions a
+threshold it would add tens of CPU-minutes to every corner of the fault's run.
+
 The model's ENOB on a 0 to 31 uA sine near Nyquist is 2.57 bits at tt, because the delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA)
 turns the slope of the sine into an error of several LSB, as the sine bench sees on the
 transistors.

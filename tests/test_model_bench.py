@@ -21,6 +21,15 @@ def ideal_wave(levels, centers):
     return ideal_quantizer.ideal_wave(bench, levels, centers)
 
 
+def read_levels(levels, centers, **options):
+    """Thresholds that window_levels reads from an ideal converter's windows."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "windows.txt"
+        write_wave(path, ideal_wave(levels, centers))
+        windows, _, _ = bench.schedule(centers)
+        return bench.window_levels(path, windows, centers, **options)
+
+
 class Windows(unittest.TestCase):
     def test_schedule(self):
         windows, points, stop = bench.schedule([1.0, 3.0])
@@ -35,12 +44,7 @@ class Windows(unittest.TestCase):
 
     def test_known_levels(self):
         # The model says 1.0 and 3.0 uA; the circuit sits 0.13 uA high and 0.25 uA low
-        centers = [1.0, 3.0]
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "windows.txt"
-            write_wave(path, ideal_wave([1.13, 2.75] + IDEAL[2:], centers))
-            windows, _, _ = bench.schedule(centers)
-            got = bench.window_levels(path, windows, centers)
+        got = read_levels([1.13, 2.75] + IDEAL[2:], [1.0, 3.0])
         self.assertAlmostEqual(got[0], 1.1, delta=0.01)
         self.assertAlmostEqual(got[1], 2.7, delta=0.01)
 
@@ -49,22 +53,40 @@ class Windows(unittest.TestCase):
         centers = [11.0, 13.0]
         levels = list(IDEAL)
         levels[5], levels[6] = 11.13, 12.75
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "windows_2.txt"
-            write_wave(path, ideal_wave(levels, centers))
-            windows, _, _ = bench.schedule(centers)
-            got = bench.window_levels(path, windows, centers, first_k=6)
+        got = read_levels(levels, centers, first_k=6)
         self.assertAlmostEqual(got[0], 11.1, delta=0.01)
         self.assertAlmostEqual(got[1], 12.7, delta=0.01)
 
     def test_level_outside_window_fails(self):
-        centers = [1.0, 3.0]
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "windows.txt"
-            write_wave(path, ideal_wave([1.0, 3.75] + IDEAL[2:], centers))
-            windows, _, _ = bench.schedule(centers)
-            with self.assertRaisesRegex(bench.BenchError, "threshold 2 lies more than 0.3 LSB"):
-                bench.window_levels(path, windows, centers)
+        with self.assertRaisesRegex(bench.BenchError, "threshold 2 lies more than 0.3 LSB"):
+            read_levels([1.0, 3.75] + IDEAL[2:], [1.0, 3.0])
+
+    def test_level_outside_window_reported_with_its_side(self):
+        got = read_levels([1.0, 3.75] + IDEAL[2:], [1.0, 3.0], outside_ok=True)
+        self.assertAlmostEqual(got[0], 1.0, delta=0.11)
+        self.assertEqual(got[1], 1)
+        self.assertEqual(read_levels([1.0, 2.25] + IDEAL[2:], [1.0, 3.0], outside_ok=True)[1], -1)
+
+    def test_worst_gap_counts_outside_thresholds_as_a_bound(self):
+        model = [2.0 * k - 1.0 for k in range(1, 16)]
+        measured = [level + 0.2 for level in model]
+        self.assertAlmostEqual(bench.outside_gap_lsb(), 0.35)
+        worst, outside = bench.worst_gap_lsb(model, measured)
+        self.assertAlmostEqual(worst, 0.1)
+        self.assertEqual(outside, 0)
+        # a real gap larger than the bound wins, in either order
+        for outside_at, large_at in ((3, 9), (9, 3)):
+            mixed = list(measured)
+            mixed[outside_at] = -1
+            mixed[large_at] = model[large_at] + 1.0
+            worst, outside = bench.worst_gap_lsb(model, mixed)
+            self.assertAlmostEqual(worst, 0.5)
+            self.assertEqual(outside, 1)
+        mixed = list(measured)
+        mixed[5] = 1
+        self.assertAlmostEqual(bench.worst_gap_lsb(model, mixed)[0], 0.35)
+        with self.assertRaises(bench.BenchError):
+            bench.worst_gap_lsb(model, measured[:14])
 
     def test_short_missing_and_garbled_files_fail(self):
         centers = [1.0, 3.0]

@@ -68,11 +68,14 @@ findings are mended yet.
 | logic_reset | 0 unknown outputs | 0 in 226 checks | logic_reset (RTL) |
 
 That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF FAIL for rhiqcol, whose
-one check outside the pending list was the trim-feed fault. model_thresholds now passes
-without it, and with it the model bench finds a threshold outside its window and exits
-with an error instead of printing a figure, which signoff does not count as a catch. Its
-pending row (rhiqcol:faults:trim_bit4_feed_half) was added after the run, so rhiqcol
-should end OPEN, which has not been through CI. The CI run took 110 minutes of wall time
+one check outside the pending list was the trim-feed fault. model_thresholds passes
+without it, but with it the model bench found a threshold outside its window and exited
+with an error instead of printing a figure, which signoff does not count as a catch.
+Since commit a CI run has not seen, the bench counts a threshold outside its window with
+the least gap it can have (0.35 LSB) and prints thresholds_outside beside the figure. On
+a patched copy it then gives 0.35 LSB with 12 thresholds outside at tt and 13 at ss
+(`signoff sim` of the model bench), so the row fails with a figure. rhiqcol should
+therefore end OPEN, which has not been through CI. The CI run took 110 minutes of wall time
 and 695 CPU-minutes on this machine (8 cores), 687 of them in ngspice, against a budget
 of 150 CPU-minutes: **over budget**, so a 2-core machine would need about 5.8 hours. doc/ci_time.rst has the table per bench and run,
 the profile of a whole-circuit run and the attempts made. A whole-circuit ramp takes 18 to
