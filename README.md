@@ -71,8 +71,9 @@ That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF FAIL for rhiqco
 one check outside the pending list was the trim-feed fault. model_thresholds passes
 without it, but with it the model bench found a threshold outside its window and exited
 with an error instead of printing a figure, which signoff does not count as a catch.
-Since commit a CI run has not seen, the bench counts a threshold outside its window with
-the least gap it can have (0.35 LSB) and prints thresholds_outside beside the figure. On
+Since commit e8849af, which no CI run has seen, the bench counts a threshold outside its
+window with the least gap it can have (0.35 LSB) and prints thresholds_outside beside the
+figure. On
 a patched copy it then gives 0.35 LSB with 12 thresholds outside at tt and 13 at ss
 (`signoff sim` of the model bench), so the row fails with a figure. rhiqcol should
 therefore end OPEN, which has not been through CI. The CI run took 110 minutes of wall time
