@@ -257,8 +257,10 @@ cascode rows, two pitches apart, and all other spines stand right of the widest 
 The array's own row (array_dnl, benches/array.sp, extracted, ``signoff run
 signoff/mirror_array.toml``) gave a largest absolute DNL of 0.16 to 0.32 LSB over its eight
 fixed-seed mismatch samples at tt, against 0.5 LSB. The shielded drawing gives 0.18 to
-0.41 LSB (CI run of 322af02). Extraction numbers its devices afresh, so the same seeds now
-draw other mismatch, and the whole-circuit ramp's sample 2 went from 0.30 to 0.4985 LSB. With nominal devices the same bench
+0.41 LSB (CI run of 322af02, extracted). Extraction numbers its devices afresh, so the same
+seeds now draw other mismatch, and the whole-circuit ramp's sample 2 (schematic with the
+extracted array) went from 0.30 LSB in the CI run of 542b6cd to 0.4985 LSB in that of
+322af02. With nominal devices the same bench
 gives 0.002 LSB at tt and 0.017 LSB at ss and ff, with threshold 15 at 29.00, 28.77 and
 29.14 uA (``signoff sim signoff/mirror_array.toml array --samples 0`` at the three
 corners). The whole-circuit ramp with the extracted array (``signoff sim
@@ -299,14 +301,15 @@ before the layout too.
   in1 had 4.3 fF to p2, 4.2 fF to c2 and 2.7 fF to in2, and 17.5 fF in all to nets other
   than its own leg, copy and the rails. While the other fourteen inputs move during T_int,
   this charge reads as a current. In a deck of the model bench's windows at trim 8 (tt,
-  run by hand), threshold 1 sat at 1.21 uA against 0.80 uA from the DC sweep. The same
+  run by hand, schematic with the array extracted at commit 96b5422), threshold 1 sat at 1.21 uA against 0.80 uA from the DC sweep. The same
   deck gave 0.81 uA with those capacitors moved to ground, and also with comparators 2 to
   15 replaced by sources at the reset level. Holding vcp and vcn stiff (or adding 4 pF to
   each) changed nothing, and holding ibm moved threshold 1 down by one 0.2 uA step. The
   cascode rows now have a rail line (vss, or vdda in the PMOS row) between every two
   tracks, at a track pitch of 1.0 um instead of 0.8 um, and a vss spine stands beside each
   input spine. in1 now has 6.5 fF to other nets, 1.8 fF of it to the other inputs where
-  their tracks cross the input spines. In the same deck threshold 1 sits at 1.01 uA,
+  their tracks cross the input spines. In the same deck with the array extracted from the
+  shielded drawing (commit 10062d2) threshold 1 sits at 1.01 uA,
   thresholds 2 to 5 and 11 to 14 within 0.02 uA of the DC sweep and threshold 15 0.19 uA
   above it.
 - The array bench first swept the column in 0.25 uA steps and took over 10 minutes a
@@ -315,7 +318,7 @@ before the layout too.
 
 Extracted wiring capacitance against the estimates it replaces, summed over every
 capacitor on the net (to the rails and to other nets), from ``signoff run
-signoff/mirror_array.toml`` (parasitics "c") on the shielded drawing:
+signoff/mirror_array.toml`` (parasitics "c") on the shielded drawing, commit 10062d2:
 
 ===========  =============  ==============  =================
 Net          Estimate (fF)  Extracted (fF)  To the rails (fF)
@@ -444,7 +447,7 @@ Failures met on the way, all schematic runs:
   open, see signoff/pending.
 - The nominal trip runs from -0.53 uA at ff to +0.59 uA at ss (design review K1). We
   tried more capacitance on nr, as K1 suggests, in runs of the comparator_trip deck by
-  hand with the input wiring at 50 fF (the shielded array's figure) instead of 20 fF.
+  hand (schematic, at commit 5a692b3's circuit) with the input wiring at 50 fF (the shielded array's figure) instead of 20 fF.
   With 20 fF the trip sits at -0.03, +0.65 and -0.39 uA (tt, ss, ff). An ideal 50 fF on nr
   gives +0.27, +0.93 and +0.87 uA, and 150 fF gives +0.35, +0.99 and +1.09 uA. So the
   sampling switch's charge on nr was offsetting part of a larger error from the charge on
@@ -514,6 +517,7 @@ and prints how many there were (thresholds_outside), so the figure is then a low
 bound. A wider window for each would measure the gap, but at about 25 conversions a
 threshold it would add tens of CPU-minutes to every corner of the fault's run.
 
-The model's ENOB on a 0 to 31 uA sine near Nyquist is 2.57 bits at tt, because the delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA)
+The model's ENOB on a 0 to 31 uA sine near Nyquist is 2.57 bits at tt (model, CI run of
+322af02), because the delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA)
 turns the slope of the sine into an error of several LSB, as the sine bench sees on the
 transistors.

@@ -320,7 +320,7 @@ K1 to K5 is mended yet.
      - whole-circuit run probing vcp, vcn and gn during T_int at codes 1, 8 and 15
 
 K5 was run as its row asks, with a deck of the model bench's windows at trim 8 (tt, run by
-hand, extracted array). vcp rises by about 130 mV inside T_int at code 1, but holding vcp
+hand, schematic with the array extracted at commit 96b5422). vcp rises by about 130 mV inside T_int at code 1, but holding vcp
 and vcn with ideal sources, or adding 4 pF to each, left threshold 1 where it was (1.21 uA
 against 0.80 uA from the DC sweep). The code-dependent error came from the array's drawn
 tracks instead, and is mended in the layout (design notes, Mirror array layout). The kick

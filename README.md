@@ -75,7 +75,8 @@ Since commit e8849af, which no CI run has seen, the bench counts a threshold out
 window with the least gap it can have (0.35 LSB) and prints thresholds_outside beside the
 figure. On
 a patched copy it then gives 0.35 LSB with 12 thresholds outside at tt and 13 at ss
-(`signoff sim` of the model bench), so the row fails with a figure. rhiqcol should
+(`signoff sim` of the model bench, model against schematic with the extracted array),
+so the row fails with a figure. rhiqcol should
 therefore end OPEN, which has not been through CI. The CI run took 110 minutes of wall time
 and 695 CPU-minutes on this machine (8 cores), 687 of them in ngspice, against a budget
 of 150 CPU-minutes: **over budget**, so a 2-core machine would need about 5.8 hours. doc/ci_time.rst has the table per bench and run,
