@@ -1,4 +1,4 @@
-.subckt ref_bias vdda vss iref vbp vcn vcp xref dref ibm idac
+.subckt ref_bias vdda vss iref vbp vcn vcp xref dref ibm idac vbl
 
 * IREF DIODE
 XMir iref iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 64 units, 0.25 uA each
@@ -8,9 +8,15 @@ XMbm ibm iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=32 mult=32 ad=0.29 as=0.
 XMdc idac iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA DAC master feed
 XMsp vbp iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA
 XMsc vcp iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA
+XMsl vbl iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA
 
 * PMOS CURRENT LINE
 XMbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, low density for 0.35 V VSD
+
+* COMPARATOR LOAD LINE
+* The preamplifier loads swing with every decision and kick their gate line, so they get a
+* line of their own, kept off vbp, which sets dref and the cascode gates.
+XMbl vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, as XMbp
 
 * NMOS CASCODE GATE
 XMpn vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
@@ -31,6 +37,7 @@ XMdd dref dref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.4
 XCxr vss xref vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 0.8 pF
 XCdr vss dref vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 0.8 pF
 XCcn vss vcn vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the 15 clamps' gate kicks
+XCbl vdda vbl vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, takes the 30 loads' drain kicks
 XCcp vdda vcp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS: vcp sits too low to invert an NMOS capacitor
 
 * ESTIMATED WIRE LOADS, leave once drawn
@@ -38,4 +45,5 @@ Cw1 iref vss 60f
 Cw2 vcn vss 80f
 Cw3 vcp vss 80f
 Cw4 vbp vss 50f
+Cw5 vbl vss 80f
 .ends ref_bias
