@@ -30,10 +30,13 @@ XCr inr vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 54 fF, the drawn array's 
 * Between phi and phid the pair discharges the precharged on and op by amounts that follow
 * nb - nbr, so the latch starts from an imbalance of tens of mV. The long tail device
 * limits the pair to a few uA: with nb near 1 V a short one empties both nodes within
-* T_int and the latch fires from a balanced state.
+* T_int. The pair goes on pushing while the latch regenerates and is cut by on and op
+* themselves once either falls, so no sharp edge lands on the latch at phid.
 XMia on nb ti vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2: 6 mV sigma, 0.05 uA at the input
 XMib op nbr ti vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMia
-XMe2 ti phi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: a few uA, on and op fall about 0.5 V in T_int
+XMe3 ti on tk vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens when on falls
+XMe4 tk op tj vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens when op falls
+XMe2 tj phi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: a few uA, on and op fall about 0.5 V in T_int
 
 * LATCH, PRECHARGED WHILE PHI IS LOW, FIRED BY PHID
 * The PMOS pair is cut off during T_int, so the input pair alone sets the imbalance.
