@@ -82,11 +82,14 @@ headroom: layout
 mismatch30: layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt_025C_1v80 --samples 30 -j 2
 
-# one comparator's trip point, 30 fixed-seed mismatch samples, mean and sigma
-TRIP_RUN := build/signoff/rhiqcol.sim.comparator_trip/spec/comparator_trip
+# one comparator's trip point, 30 fixed-seed mismatch samples at each corner, mean and sigma
+TRIP_CORNERS := tt_025C_1v80 ss_n40C_1v71 ff_105C_1v89
 comparator30:
-	$(SIGNOFF) sim $(CONFIG) comparator_trip --corner tt_025C_1v80 --samples 30 -j 2
-	$(PYTHON) scripts/trip_stats.py $(TRIP_RUN)/tt_025C_1v80_sample_*/post.log
+	set -e; for corner in $(TRIP_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) comparator_trip --corner $$corner --samples 30 -j 2 --out build/signoff/comparator30_$$corner; \
+		echo "$$corner:"; \
+		$(PYTHON) scripts/trip_stats.py build/signoff/comparator30_$$corner/spec/comparator_trip/$${corner}_sample_*/post.log; \
+		done
 
 # DATASHEET: figures from two runs of their own, drawn into doc/
 DS_RAMP := build/signoff/ds_ramp/spec/ramp/tt_025C_1v80
