@@ -330,3 +330,161 @@ The same reviewer reads the silent comparators 1 and 8 of the whole-circuit deci
 at ss as offset and an unsettled input adding up: the trip sits +0.6 to +0.75 uA off at ss,
 cold (K1), the input path leaves the 1 uA overdrive as a ripple at low master current, and
 the weak input pair (K2) lets a fixed asymmetry decide.
+
+Review of the second circuit
+----------------------------
+
+The second circuit (commit a32717d) was read as a designer reads it, from its changed
+leaves, benches, sign-off configuration and pending list to the design notes and the CI
+time notes. Its input_step and power benches were run again at tt and ss, and the
+waveforms of the full-scale step (x, d, gn and three comparator inputs) were read. The
+findings V1 to V9 changed the plan. One more reviewer, who had no part in that amendment,
+then read the specification, the amended plan and the circuit, ran single-device decks and
+the project's benches from a copy (power, gate_loop, input_step, and the array bench with
+I_B = 24 uA), and reported W1 to W5, after which the plan was fixed again. No requirement
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The trim bench hands its 25 C untrimmed run from one run to the next through a
+       locked folder found by the deck's digest. That is a cache between runs, which no
+       bench may keep.
+     - breaks a rule of the benches
+     - The locked trim row has no ``at`` key. One run per corner simulates the 25 C trim
+       and the three temperatures, and no run is shared.
+     - trim bench (trim_full_scale)
+   * - V2
+     - Every simulation carries trtol=1 because the latch fires from an imbalance within
+       the solver's error. At the default tolerance 6 ramp conversions differ at tt and 52
+       at ss (31 code errors). On silicon, noise would decide such a latch, and the option
+       costs about 60% more CPU time.
+     - blocks CI time, hides a comparator without margin
+     - Gain ahead of the latch, at least 20 mV of imbalance at 0.2 uA at ss, cold, and the
+       same decisions at the default tolerance, at trtol=1 and with a 20 ps step, so no
+       trtol option is needed. Mended by the comparator's redesign (current work).
+     - comparator_trip at the three settings and every corner, decision bench,
+       conversion_ramp at ss
+   * - V3
+     - conversion_ramp fails at ss with 8 code errors, where the first circuit's schematic
+       passed. Thresholds 1 to 7 sit 0.8 to 1.0 uA high. The comparator trips at +0.59 uA
+       at ss and -0.53 uA at ff because of the sampled reference's switches (K1), in[k]
+       resets to 0.65 to 0.71 V where the copy needs 0.7 V (K4), and the gain is about 3%
+       low at ss.
+     - blocks conversion_ramp, decision_time
+     - Reference from a matched half with the same switches, and a reset level of at least
+       0.85 V. Mended by the comparator's redesign and the decision bench change (current
+       work).
+     - comparator_trip at the three settings and every corner, decision bench,
+       conversion_ramp at ss
+   * - V4
+     - At tt the column needs about 13 ns to deliver a full-scale step (x moves 37 mV with a
+       time constant near 2.7 ns). gn then slews 211 mV at 16 to 17 V/us (120 uA into about
+       7 pF) for about 12 ns. The comparator inputs then drift by 0.5 uA over 260 ns while
+       the servo brings x back by 24 mV. About 0.2 uA of that is column charge, and the
+       rest comes from the output conductance of the uncascoded 40 uA of sources at x.
+     - blocks conversion_sine, conversion_random, input_settling
+     - Slew current without standing current, a higher Vov at smaller area or a larger I_B
+       for the gate line, high-impedance sources at x, a drift budget of 0.1 uA and a power
+       budget of 2.3 mW. Mended by the input path's rework (next).
+     - input_step, drift from 30 to 300 ns after the step as a project row
+   * - V5
+     - The decision bench switched its input half a period before the sampling edge. With
+       the input path's 7 to 11 ns delay at 2 to 8 uA, comparators 1 and 8 never saw their
+       overdrive at ss and ff, so the row gave no figure at any corner and measured the
+       input path.
+     - row measured the wrong thing
+     - The input changes 1 ns after each sampling edge and still alternates. The input path
+       is judged by conversion_random, conversion_sine and input_settling. Mended by the
+       comparator's redesign and the decision bench change (current work).
+     - comparator_trip at the three settings and every corner, decision bench at three
+       corners, conversion_ramp at ss
+   * - V6
+     - The input path's common offset under mismatch is about 1.25 uA (1 sigma, I2). The
+       ramp's eight mismatch samples give 0 to 69 code errors while their DNL passes, so
+       most dies would convert wrongly before the trim, which sets full scale only.
+     - costs yield
+     - Common offset of at most 0.3 uA (1 sigma) from fewer termination units and a larger
+       OTA pair. Mended by the input path's rework (next).
+     - project row on the input path's offset with 8 samples, code errors of the ramp's
+       samples recorded
+   * - V7
+     - The sequencer's clock runs outside test mode. The flow estimates 0.46 to 0.66 mW,
+       42% of it in the clock tree, and the power row (1.84 mW) leaves it out.
+     - costs margin on power
+     - The sequencer's clock is stopped outside test mode, and the power figure states the
+       sequencer's share. Mended by the CI and logic rework (later).
+     - flow power report with test low, power row
+   * - V8
+     - The flow times code[3:0] with assumed input delays (3.0 ns max, 0.3 ns min), while
+       the encoder's clock-to-output, simulated for the datasheet, is not used.
+     - costs margin on logic timing
+     - Input delays from the clock-to-output run at ss and ff. Mended by the CI and logic
+       rework (later).
+     - logic_flow bench
+   * - V9
+     - CI took 110 of its 120 minutes on 8 cores (695 CPU-minutes), so the next added run
+       breaks the landing. A whole-circuit run spends 1.5 CPU-minutes before its first
+       conversion and 6 s on each conversion. The model fault reruns the model bench at
+       every corner (69 CPU-minutes) and ends the run.
+     - blocks every landing
+     - At most 60 minutes and 350 CPU-minutes on 8 cores, from the default tolerance (V2),
+       KLU, a cheaper encoder and a cheaper model fault row. Mended by the CI and logic
+       rework (later).
+     - CI wall time, per-bench CPU table
+   * - W1
+     - I_B costs about 34 uW per uA at tt, not 18. The power bench gives 1.84 mW at 8 uA
+       and 2.39 mW at 24 uA. The matched half adds about 7 uA per comparator at tt
+       (0.19 mW), so I_B = 24 uA with it reaches about 2.58 mW, over the 2.5 mW limit.
+     - blocks power if I_B goes to 24 uA
+     - I_B is priced at 34 uW per uA, and the matched half and any level shift are in the
+       power budget. Power is sought in the active diode (OTA and feed 0.59 mW) and in the
+       extra current through M1 (0.115 mW). Mended by the input path's rework (next).
+     - power bench with the current of each branch after every change
+   * - W2
+     - With I_B = 24 uA and today's legs (16/2 bias legs, cascodes sized at 1 uA/um for
+       8 uA), the legs leave saturation (leg 15's ceiling is 0.67 V at ss, cold).
+       Thresholds 1 and 15 move to -1.80 and 28.02 uA at tt (-2.97 and 26.83 uA at ss),
+       systematic DNL reaches 0.19 to 0.22 LSB, and the array's worst mismatch DNL goes
+       from 0.41 to 0.48 LSB.
+     - blocks conversion_ramp, conversion_sine, dnl_mismatch if I_B is raised alone
+     - Bias legs and leg cascodes scale with I_B, the mismatch table is redone, and the
+       area of the copies is settled on paper first. Mended by the input path's rework
+       (next).
+     - array bench, nominal at three corners and with 8 samples, dnl_mismatch
+   * - W3
+     - A copy at twice today's Vov with vcn raised 0.2 to 0.3 V needs in[k] at 0.96 to
+       0.98 V at ss, 105 C, 1.71 V (0.67 V at ss, cold), above the 0.85 V reset level. A
+       check at ss, cold alone would pass it.
+     - caps the Vov lever
+     - ss, 105 C, 1.71 V is the binding case for copy and cascode. Vov stays at most about
+       1.4 times today's, with vcn raised 0.1 V. Mended by the input path's rework (next).
+     - make headroom at corners and crossings, VDS - VDSAT of copy 15 and its cascode at
+       the sampling instant
+   * - W4
+     - The CI budget recounted with the default tolerance, KLU and the model fault at one
+       corner still comes to about 415 CPU-minutes against 350. The trim row's four decks
+       in one run take 30 to 34 minutes with trtol=1, near the bench's 60-minute time-out
+       on a slower host.
+     - blocks the CI budget
+     - A leaner encoder that is never left out of a conversion row, the model's parameters
+       from a short bench whose figures are rows the model fault moves, and command-bench
+       time-outs that hold on a host half as fast. Mended by the CI and logic rework
+       (later).
+     - CI wall time, per-bench CPU table
+   * - W5
+     - The trim row picks n from a 0.2 uA ramp, but the datasheet's procedure reads T_15
+       from the sequencer's table in 0.5 uA steps (two trim steps), and at tt the
+       sequencer reads up to 0.54 uA away from the ramp. The row's 0.25 LSB at ss, -40 C
+       can be 0.375 to 0.5 LSB for the code that production picks.
+     - figure optimistic
+     - The row's figure is the worst over n - 2 to n + 2 around the best code, and
+       testmode is run once at ss and ff outside CI. Mended in the trim bench.
+     - trim bench (trim_full_scale) at every corner, testmode at ss and ff recorded
