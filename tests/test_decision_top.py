@@ -54,17 +54,20 @@ class DecisionTop(unittest.TestCase):
         self.assertEqual(shorted, {f"ci{k}": f"in{k}" for k in SENSED})
 
     def test_swapped_nodes_differ(self):
-        text = self.bench_text.replace("t8 vcn vcp comparator", "t9 vcn vcp comparator", 1)
+        text = self.bench_text.replace(" t8 vcn vcp ", " t9 vcn vcp ", 1)
+        self.assertNotEqual(text, self.bench_text)
         calls, _ = bench_top(text)
         self.assertNotEqual(calls, self.product)
 
     def test_sense_with_a_voltage_fails(self):
         text = self.bench_text.replace("Vs8 in8 ci8 DC 0", "Vs8 in8 ci8 DC 0.1")
+        self.assertNotEqual(text, self.bench_text)
         with self.assertRaises(ValueError):
             bench_top(text)
 
     def test_missing_call_differs(self):
         text = self.bench_text.replace("Xcmp12 ", "* Xcmp12 ")
+        self.assertNotEqual(text, self.bench_text)
         calls, _ = bench_top(text)
         self.assertNotEqual(calls, self.product)
 
