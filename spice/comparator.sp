@@ -10,20 +10,20 @@ XMch vss vcp in vdda sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 
 * While phi is low the switch makes XMa a diode that takes the difference current, and
 * in settles one VGS above ground, which keeps copy and leg saturated. On release the
 * difference current goes on into nb.
-XMa nb in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the dref unit: VGS near 0.95 V at 4 uA, so in resets above 0.85 V
-XMla nb vbl vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbl units, 4 uA: gm for a reset that settles in 12 ns
-XMza in phib nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the switch below 0.85 V
-XMzb in phi nb vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 kohm from 0.9 V up, ss cold
+XMa nb in vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ W/L of the dref unit: VGS near 0.95 V at 4 uA, so in resets above 0.85 V; 3.4 um2 for 1.8 mV
+XMla nb vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two vbl units, 4 uA; long, so its mismatch moves the reset level little
+XMza in phib nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the switch below 0.85 V; long, its charge mismatch was 0.07 uA of sigma
+XMzb in phi nb vdda sky130_fd_pr__pfet_01v8 W=2 L=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries it from 0.9 V up, tens of kohm at ss cold
 
 * MATCHED HALF, INR TO NBR
 * The same clamps, preamplifier and switches with no input current, and a capacitor for
 * the array's wiring on inr, so switch charge and feedthrough land alike on both halves.
 XMclr vdda vcn inr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMcl
 XMchr vss vcp inr vdda sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ as XMch
-XMr nbr inr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMa
-XMlr nbr vbl vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMla
-XMzc inr phib nbr vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMza
-XMzd inr phi nbr vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMzb
+XMr nbr inr vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMa
+XMlr nbr vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMla
+XMzc inr phib nbr vss sky130_fd_pr__nfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMza
+XMzd inr phi nbr vdda sky130_fd_pr__pfet_01v8 W=2 L=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMzb
 XCr inr vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 54 fF, the drawn array's wiring on in (49 to 56 fF)
 
 * INPUT PAIR, ON FOR T_INT

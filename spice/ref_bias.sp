@@ -16,7 +16,7 @@ XMbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 * COMPARATOR LOAD LINE
 * The preamplifier loads swing with every decision and kick their gate line, so they get a
 * line of their own, kept off vbp, which sets dref and the cascode gates.
-XMbl vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, as XMbp
+XMbl vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA unit at high VSG, so the loads match at about 1%
 
 * NMOS CASCODE GATE
 XMpn vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
