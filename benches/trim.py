@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
-import fcntl
-import hashlib
 import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,6 +26,12 @@ TRIM_MAX = 31
 # SEARCH CONDITIONS
 SEARCH_TEMP = 25.0
 SEARCH_VDD = 1.8
+
+# CHECK: the trimmed deck runs at each temperature at the corner's process and supply. The
+# production procedure reads T_15 from the sequencer's table in 0.5 uA steps, two trim
+# steps, so it may pick a code up to two steps from the best one.
+CHECK_TEMPS = (-40.0, 25.0, 105.0)
+PICK_SPREAD = 2
 
 # RAMP, 0.1 LSB per conversion, windows as (center, half width) in uA
 PERIOD_NS = 25.0
@@ -56,14 +59,6 @@ LOG_FAULTS = re.compile(
     re.IGNORECASE)
 
 
-# SHARED UNTRIMMED RUN
-# The store sits beside the run folders because signoff empties its output folder at the
-# start of every run, so no result of an earlier run can be read.
-SHARED_FOLDER = "shared_untrimmed"
-SHARED_FILES = ("before.txt", "before.log")
-INCLUDE = re.compile(r"""(?i)^\s*\.(include|inc|lib)\s+("[^"]*"|'[^']*'|\S+)(\s+\S+)?\s*$""")
-
-
 class TrimError(Exception):
     pass
 
@@ -83,15 +78,53 @@ def scale_error_lsb(level_ua, ideal_ua):
     return (level_ua - ideal_ua) / LSB_UA
 
 
-def figures(before, after, code):
-    """before and after map threshold index (1, 15) to uA."""
-    return [
-        ("fs_error_after_lsb", abs(scale_error_lsb(after[15], FULL_SCALE_UA))),
-        ("fs_error_before_lsb", scale_error_lsb(before[15], FULL_SCALE_UA)),
-        ("zs_error_before_lsb", scale_error_lsb(before[1], ZERO_SCALE_UA)),
-        ("zs_error_after_lsb", scale_error_lsb(after[1], ZERO_SCALE_UA)),
+def temp_label(temp):
+    """-40 -> m40, 25 -> 25, for file and figure names."""
+    return f"{temp:g}".replace("-", "m")
+
+
+def picked_codes(code):
+    """The codes that the production procedure can apply when code is the best one."""
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= TRIM_MAX:
+        raise TrimError(f"trim code is {code!r}, expected an integer from 0 to {TRIM_MAX}")
+    return range(max(0, code - PICK_SPREAD), min(TRIM_MAX, code + PICK_SPREAD) + 1)
+
+
+def t15_at(t15_ua, code, other):
+    """T_15 at code other from T_15 measured at code, by the trim law (100 + n) / 116."""
+    return t15_ua * (TRIM_BASE + other) / (TRIM_BASE + code)
+
+
+def level(thresholds, k, where):
+    try:
+        return thresholds[k]
+    except (KeyError, TypeError, IndexError):
+        raise TrimError(f"no threshold {k} {where}")
+
+
+def figures(before, afters, code):
+    """before maps threshold index (1, 15) to uA at the search conditions; afters maps each
+    temperature of CHECK_TEMPS to the same at code. fs_error_after_lsb is the worst
+    |full-scale error| over the temperatures and the codes the procedure can pick."""
+    if not isinstance(afters, dict) or set(afters) != set(CHECK_TEMPS):
+        got = sorted(afters) if isinstance(afters, dict) else afters
+        raise TrimError(f"trimmed thresholds at {got!r}, expected {list(CHECK_TEMPS)} C")
+    codes = picked_codes(code)
+    fs = {temp: scale_error_lsb(level(afters[temp], 15, f"{temp:g} C"), FULL_SCALE_UA) for temp in CHECK_TEMPS}
+    zs = {temp: scale_error_lsb(level(afters[temp], 1, f"{temp:g} C"), ZERO_SCALE_UA) for temp in CHECK_TEMPS}
+    worst = max(abs(scale_error_lsb(t15_at(afters[temp][15], code, other), FULL_SCALE_UA))
+                for temp in CHECK_TEMPS for other in codes)
+    return ([
+        ("fs_error_after_lsb", worst),
+        ("fs_error_after_best_code_lsb", max(abs(value) for value in fs.values())),
+        ("fs_error_before_lsb", scale_error_lsb(level(before, 15, "before trim"), FULL_SCALE_UA)),
+        ("zs_error_before_lsb", scale_error_lsb(level(before, 1, "before trim"), ZERO_SCALE_UA)),
+        ("zs_error_after_lsb", max(abs(value) for value in zs.values())),
         ("trim_code", code),
-    ]
+        ("trim_code_low", codes[0]),
+        ("trim_code_high", codes[-1]),
+    ] + [(f"fs_error_after_{temp_label(temp)}_lsb", fs[temp]) for temp in CHECK_TEMPS]
+      + [(f"zs_error_after_{temp_label(temp)}_lsb", zs[temp]) for temp in CHECK_TEMPS])
 
 
 # NETLIST PIECES
@@ -104,12 +137,11 @@ def header_at(text, temp, vdd):
     return re.sub(r"(?im)^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd:g}", text)
 
 
-def search_header(name, text):
-    """The header at the search conditions, less signoff's comment line that names this
-    run's temperature, so every temperature of one corner writes the same copy."""
+def header_copy(name, text, temp, vdd, purpose):
+    """The header at temp and vdd, less signoff's comment lines, which name the run's own
+    conditions."""
     body = "".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith("*"))
-    return (f"* Copy of {name} at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V for the trim search\n"
-            + header_at(body, SEARCH_TEMP, SEARCH_VDD))
+    return f"* Copy of {name} at {temp:g} C and {vdd:g} V {purpose}\n" + header_at(body, temp, vdd)
 
 
 def header_conditions(text):
@@ -249,111 +281,6 @@ def run_decks(runs, jobs):
         raise TrimError("; ".join(failures))
 
 
-# RUN KEY
-def included(line, folder):
-    """The file that an .include or .lib line reads, or None for any other line."""
-    match = INCLUDE.match(line)
-    if not match or (match[1].lower() == "lib" and not match[3]):
-        return None
-    name = match[2].strip("\"'")
-    path = Path(name)
-    if not path.is_absolute():
-        path = next((place / name for place in (folder, ROOT) if (place / name).is_file()), folder / name)
-    return path
-
-
-def content_digest(path, known=None, chain=()):
-    """sha256 of a file's text with every include replaced by the digest of what it reads,
-    so the same contents give the same digest from any folder."""
-    known = {} if known is None else known
-    path = Path(path).resolve()
-    if path in known:
-        return known[path]
-    if path in chain:
-        raise TrimError(f"{path} includes itself")
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise TrimError(f"cannot read {path} for the run key: {error.strerror}")
-    digest = hashlib.sha256()
-    for line in data.decode("latin-1").splitlines():
-        target = included(line, path.parent)
-        if target is not None:
-            if not target.is_file():
-                raise TrimError(f"{path} includes {target}, which does not exist")
-            section = INCLUDE.match(line)[3] or ""
-            line = f".include sha256:{content_digest(target, known, chain + (path,))}{section}"
-        digest.update(line.encode("latin-1") + b"\n")
-    known[path] = digest.hexdigest()
-    return known[path]
-
-
-def run_key(deck_path, startup=None):
-    """The deck with everything it includes, and ngspice's start-up file when there is one."""
-    digest = hashlib.sha256(content_digest(deck_path).encode())
-    if startup is not None:
-        digest.update(b"spiceinit " + content_digest(startup).encode())
-    return digest.hexdigest()
-
-
-# SHARING
-def file_digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def publish(place, key, folder):
-    """Copies the run's result into place and writes done.txt last, through a rename."""
-    lines = [f"key {key}", f"source {folder}"]
-    for name in SHARED_FILES + ("before.sp",):
-        shutil.copyfile(folder / name, place / name)
-        lines.append(f"{name} {file_digest(place / name)}")
-    (place / "done.tmp").write_text("\n".join(lines) + "\n")
-    os.replace(place / "done.tmp", place / "done.txt")
-
-
-def fetch(place, key, folder):
-    """Copies a finished result into folder after checking it whole; returns its source folder."""
-    try:
-        fields = dict(line.split(" ", 1) for line in (place / "done.txt").read_text().splitlines())
-    except (OSError, ValueError) as error:
-        raise TrimError(f"{place}/done.txt cannot be read: {error}")
-    if fields.get("key") != key or "source" not in fields:
-        raise TrimError(f"{place}/done.txt does not hold key {key} and its source")
-    for name in SHARED_FILES:
-        if name not in fields:
-            raise TrimError(f"{place}/done.txt lists no {name}")
-        if not (place / name).is_file() or file_digest(place / name) != fields[name]:
-            raise TrimError(f"shared {place / name} is missing or differs from the digest in done.txt")
-        shutil.copyfile(place / name, folder / name)
-    return fields["source"]
-
-
-def share_untrimmed(store, key, folder, simulate):
-    """The first caller for a key runs simulate(), which writes before.txt and before.log in
-    folder, and shares them. Others wait on the lock and copy them. Returns (place, source
-    folder, simulated here)."""
-    place = Path(store) / key
-    place.mkdir(parents=True, exist_ok=True)
-    with open(place / "lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (place / "done.txt").exists():
-            return place, fetch(place, key, folder), False
-        if (place / "failed.txt").exists():
-            raise TrimError(f"the shared untrimmed run {place} failed: {(place / 'failed.txt').read_text().strip()}")
-        if (place / "owner.txt").exists():
-            raise TrimError(f"the shared untrimmed run {place}, started by {(place / 'owner.txt').read_text().strip()}, "
-                            "ended without a result")
-
-        (place / "owner.txt").write_text(f"{folder}, process {os.getpid()}\n")
-        try:
-            simulate()
-            publish(place, key, folder)
-        except BaseException as error:
-            (place / "failed.txt").write_text(f"{folder}: {str(error) or type(error).__name__}\n")
-            raise
-        return place, str(folder), True
-
-
 # BENCH
 def environment():
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
@@ -391,11 +318,6 @@ def run(jobs):
         raise TrimError(f"header is at {temp:g} C and {vdd:g} V, the environment says "
                         f"{env['SIGNOFF_TEMP']:g} C and {env['SIGNOFF_VDD']:g} V")
 
-    # The search runs on this corner's process and sample, with only .temp and vdd
-    # changed, because the code is chosen once at 25 C and 1.8 V.
-    search = folder / "header_search.spice"
-    search.write_text(search_header(header.name, header_text))
-
     name = env["SIGNOFF_CORNER"]
     netlist = env["SIGNOFF_NETLIST"]
     # signoff's netlist holds mirror_array alone; the other leaves are the project's own
@@ -405,6 +327,11 @@ def run(jobs):
         raise TrimError(str(error))
     windows = {}
 
+    def header_file(label, at_temp, at_vdd, purpose):
+        path = folder / f"header_{label}.spice"
+        path.write_text(header_copy(header.name, header_text, at_temp, at_vdd, purpose))
+        return path
+
     def prepare(label, used, code, spans):
         ks = sorted(spans)
         title = f"rhiqcol trim {label}: {name}, trim {code}, thresholds {' '.join(map(str, ks))}"
@@ -412,34 +339,36 @@ def run(jobs):
         (folder / f"{label}.sp").write_text(text)
         return folder / f"{label}.sp", folder / f"{label}.txt"
 
-    # Untrimmed at 25 C and 1.8 V, which sets the code and gives the errors before trim.
-    # The three temperatures of a corner write the same deck, so the first run of it is
-    # shared through the key of its whole text.
-    untrimmed = prepare("before", search, TRIM_MID, UNTRIMMED)
-    startup = os.environ.get("SPICE_USERINIT_DIR")
-    key = run_key(untrimmed[0], Path(startup) / ".spiceinit" if startup else None)
-    place, source, simulated = share_untrimmed(folder.parent / SHARED_FOLDER, key, folder,
-                                               lambda: run_decks([untrimmed], jobs))
+    # Untrimmed at 25 C and 1.8 V on this corner's process and sample, which sets the code
+    # and gives the errors before trim: the code is chosen once, at 25 C and 1.8 V.
+    search = header_file("before", SEARCH_TEMP, SEARCH_VDD, "for the trim search")
+    run_decks([prepare("before", search, TRIM_MID, UNTRIMMED)], jobs)
     before = read_thresholds(folder / "before.txt", windows["before"], (1, 15), UNTRIMMED)
     code = trim_code(before[15])
 
-    # Trimmed, at this run's temperature and supply
-    run_decks([prepare("after", header, code, TRIMMED)], jobs)
-    after = read_thresholds(folder / "after.txt", windows["after"], (1, 15), TRIMMED)
+    # Trimmed at each temperature, at this corner's process, sample and supply
+    labels = {at_temp: f"after_{temp_label(at_temp)}" for at_temp in CHECK_TEMPS}
+    run_decks([prepare(label, header_file(label, at_temp, vdd, f"for the trim check at {name}"), code, TRIMMED)
+               for at_temp, label in labels.items()], jobs)
+    afters = {at_temp: read_thresholds(folder / f"{label}.txt", windows[label], (1, 15), TRIMMED)
+              for at_temp, label in labels.items()}
+    results = figures(before, afters, code)
 
     # A transient fallback for the operating point is noted, not failed, as signoff does for decks
     fallback = [path.name for path in sorted(folder.glob("*.log"))
                 if path.name != "command.log" and "Transient op finished" in path.read_text(errors="replace")]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    codes = picked_codes(code)
     (folder / "trim_summary.txt").write_text(
         f"corner {name}, process {env['SIGNOFF_PROCESS']}, {temp:g} C, {vdd:g} V, seed '{os.environ['SIGNOFF_SEED']}'\n"
         f"before, {SEARCH_TEMP:g} C, {SEARCH_VDD:g} V, trim {TRIM_MID}: T_1 {before[1]:.4f} uA, T_15 {before[15]:.4f} uA\n"
-        + (f"before: simulated here, shared as {place}\n" if simulated else
-           f"before: read from {place}, simulated in {source}\n")
-        + f"after, trim {code}: T_1 {after[1]:.4f} uA, T_15 {after[15]:.4f} uA\n"
-        f"ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s\n"
-        + "".join(f"note: {name} reached its operating point only by the transient fallback\n" for name in fallback))
-    return figures(before, after, code)
+        + "".join(f"after, {at_temp:g} C, {vdd:g} V, trim {code}: T_1 {after[1]:.4f} uA, T_15 {after[15]:.4f} uA; "
+                  f"T_15 at trim {codes[0]} to {codes[-1]} by the trim law: "
+                  + ", ".join(f"{t15_at(after[15], code, other):.4f}" for other in codes) + " uA\n"
+                  for at_temp, after in afters.items())
+        + f"ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s, {len(labels) + 1} decks, {jobs} at once\n"
+        + "".join(f"note: {log} reached its operating point only by the transient fallback\n" for log in fallback))
+    return results
 
 
 def emit(name, value):
@@ -448,8 +377,9 @@ def emit(name, value):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="rhiqcol full-scale trim search and check")
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at once")
+    parser = argparse.ArgumentParser(description="rhiqcol full-scale trim: the search at 25 C, the check at -40, 25 and 105 C")
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 3, 4), default=1,
+                        help="ngspice runs at once, each on one thread")
     args = parser.parse_args(argv)
     try:
         results = run(args.jobs)

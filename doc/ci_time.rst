@@ -59,21 +59,22 @@ deck on the current circuit; on the first circuit comparator 1 at tt did not tog
 Command benches
 ---------------
 
-- trim runs at three corners, each at -40, 25 and 105 C (the row's own `at`). Each run
-  needs one untrimmed deck at 25 C and 1.8 V with windows around T_1 and T_15 (1.5 LSB
-  either side, 31 conversions each at 0.1 LSB), which sets the trim code and gives the
-  errors before trim, then one trimmed deck at the run's own temperature and supply with
-  windows around T_1 (1.5 LSB either side) and T_15 (1 LSB either side, 21 conversions).
-  The untrimmed deck is the same for the three temperatures of a corner, so the first run
-  that needs it simulates it under a lock and the other two copy its waveform. They find
-  it by the sha256 of the deck and of every file it includes, in a folder beside the run
-  folders. That makes 12 decks over the nine runs instead of 18. In CI trim's 12 decks took
-  96.1 CPU-minutes, against 129.7 for 18 decks in the CI run of 71d6d61. At tt the
-  three runs took 32.5 CPU-minutes of ngspice instead of 52.3, with the same figures and
-  byte-identical waveforms (`signoff sim` runs trim_share and trim_main, the latter
-  with the bench of commit 96b5422, 2026-12-26, extracted array and schematic blocks).
-  The wall time stays about the same (17.6 and 18.8 minutes), because the runs that read
-  the untrimmed deck wait for it.
+- trim runs once at each of the three corners. Each run simulates one untrimmed deck at
+  25 C and 1.8 V with windows around T_1 and T_15 (1.5 LSB either side, 31 conversions
+  each at 0.1 LSB), which sets the trim code and gives the errors before trim, then three
+  trimmed decks at -40, 25 and 105 C at the corner's process and supply with windows
+  around T_1 (1.5 LSB either side) and T_15 (1 LSB either side, 21 conversions), run
+  --jobs at a time after the untrimmed one. That is 12 decks over the three runs.
+  Before, the row ran once per temperature (its own `at`), and from commit e574ea6 the
+  three runs of a corner shared the untrimmed deck through a folder beside the run
+  folders, under a lock (96.1 CPU-minutes in CI against 129.7 for 18 decks). That sharing is gone, because
+  every run must simulate what it reports and no bench may read another run's folder.
+  At tt one run took 49.5 CPU-minutes of ngspice and 50 minutes of wall time with
+  --jobs 1 (13 minutes for the untrimmed deck, then 13, 10.5 and 10.5 for the trimmed
+  decks at -40, 25 and 105 C; `signoff sim` at tt_025C_1v80 with the bench as committed
+  with this text, extracted array, trtol=1, 2026-12-26), so the bench's minutes is 120, for
+  a host half as fast. With --jobs 3 the trimmed decks would run at once, about 26 minutes
+  here by those deck times (not run).
 - Until commit ff1ee10 a trim run took up to three decks, with a separate search and an
   untrimmed window at every temperature (26 decks and about 1,500 conversions over the
   nine runs). The errors before trim are reported at the trim conditions only, as the
@@ -154,7 +155,8 @@ three decks of five at once (11 minutes at tt instead of about 17, with the same
 Both hold more than the one core that signoff plans for a command bench while they run.
 
 The CI run of commit 322af02 took 110 minutes of wall time and 695 CPU-minutes. The trim
-bench, now sharing its untrimmed deck, took 96 CPU-minutes instead of 130, but the
+bench, then sharing its untrimmed deck between runs (since removed, see Command benches),
+took 96 CPU-minutes instead of 130, but the
 trim-feed fault's three model runs took 69 instead of 53, because with the shielded array
 they now go through all their windows before they fail. The planted faults run after every
 row, and the model fault's three runs of about 20 minutes each set the end of the run.

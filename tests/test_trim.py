@@ -1,12 +1,10 @@
 import importlib.util
+import itertools
 import math
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
-import threading
-import time
 import unittest
 from pathlib import Path
 
@@ -61,29 +59,117 @@ class TrimCode(unittest.TestCase):
                 trim.trim_code(value)
 
 
+def after(t1_40, t15_40, t1_25, t15_25, t1_105, t15_105):
+    return {-40.0: {1: t1_40, 15: t15_40}, 25.0: {1: t1_25, 15: t15_25}, 105.0: {1: t1_105, 15: t15_105}}
+
+
+class PickedCodes(unittest.TestCase):
+    def test_two_steps_either_side(self):
+        self.assertEqual(list(trim.picked_codes(16)), [14, 15, 16, 17, 18])
+        self.assertEqual(list(trim.picked_codes(2)), [0, 1, 2, 3, 4])
+
+    def test_clipped_at_both_ends(self):
+        self.assertEqual(list(trim.picked_codes(0)), [0, 1, 2])
+        self.assertEqual(list(trim.picked_codes(1)), [0, 1, 2, 3])
+        self.assertEqual(list(trim.picked_codes(30)), [28, 29, 30, 31])
+        self.assertEqual(list(trim.picked_codes(31)), [29, 30, 31])
+
+    def test_bad_codes_fail(self):
+        for code in (-1, 32, 16.0, True, None, "16"):
+            with self.assertRaises(trim.TrimError, msg=repr(code)):
+                trim.picked_codes(code)
+
+    def test_trim_law(self):
+        # T_15 at n = 16 is 29 uA x 116 / 116; at n = 0 it is 29 x 100 / 116
+        self.assertAlmostEqual(trim.t15_at(29.0, 16, 0), 25.0)
+        self.assertAlmostEqual(trim.t15_at(25.0, 0, 16), 29.0)
+        self.assertEqual(trim.t15_at(28.3, 7, 7), 28.3)
+
+
 class Errors(unittest.TestCase):
-    def test_figures(self):
-        got = dict(trim.figures({1: 1.6, 15: 28.2}, {1: 0.7, 15: 29.9}, 12))
-        self.assertEqual(set(got), {"fs_error_after_lsb", "fs_error_before_lsb", "zs_error_before_lsb",
-                                    "zs_error_after_lsb", "trim_code"})
-        self.assertAlmostEqual(got["fs_error_after_lsb"], 0.45)
-        self.assertAlmostEqual(got["fs_error_before_lsb"], -0.4)
-        self.assertAlmostEqual(got["zs_error_before_lsb"], 0.3)
-        self.assertAlmostEqual(got["zs_error_after_lsb"], -0.15)
-        self.assertEqual(got["trim_code"], 12)
+    BEFORE = {1: 1.6, 15: 28.2}
 
-    def test_figures_swapped(self):
-        got = dict(trim.figures({1: 0.7, 15: 29.9}, {1: 1.6, 15: 28.2}, 20))
-        self.assertAlmostEqual(got["fs_error_after_lsb"], 0.4)
-        self.assertAlmostEqual(got["fs_error_before_lsb"], 0.45)
-        self.assertAlmostEqual(got["zs_error_before_lsb"], -0.15)
-        self.assertAlmostEqual(got["zs_error_after_lsb"], 0.3)
+    def got(self, afters, code=10, before=None):
+        return dict(trim.figures(before or self.BEFORE, afters, code))
 
-    def test_missing_threshold_fails(self):
-        with self.assertRaises(trim.TrimError):
-            trim.figures({1: 1.0, 15: None}, {1: 1.0, 15: 29.0}, 16)
-        with self.assertRaises(KeyError):
-            trim.figures({15: 29.0}, {1: 1.0, 15: 29.0}, 16)
+    def test_known_answer(self):
+        # Code 10, so codes 8 to 12. Worst: -40 C at code 12, 29.40 x 112 / 110 = 29.93455 uA,
+        # +0.46727 LSB; 105 C at code 8 gives 28.90 x 108 / 110 = 28.37455 uA, -0.31273 LSB.
+        got = self.got(after(1.3, 29.40, 0.9, 29.05, 0.4, 28.90))
+        self.assertAlmostEqual(got["fs_error_after_lsb"], 0.46727, delta=1e-5)
+        self.assertAlmostEqual(got["fs_error_after_best_code_lsb"], 0.2, delta=1e-9)
+        self.assertAlmostEqual(got["fs_error_after_m40_lsb"], 0.2, delta=1e-9)
+        self.assertAlmostEqual(got["fs_error_after_25_lsb"], 0.025, delta=1e-9)
+        self.assertAlmostEqual(got["fs_error_after_105_lsb"], -0.05, delta=1e-9)
+        self.assertAlmostEqual(got["zs_error_after_m40_lsb"], 0.15, delta=1e-9)
+        self.assertAlmostEqual(got["zs_error_after_25_lsb"], -0.05, delta=1e-9)
+        self.assertAlmostEqual(got["zs_error_after_105_lsb"], -0.3, delta=1e-9)
+        self.assertAlmostEqual(got["zs_error_after_lsb"], 0.3, delta=1e-9)
+        self.assertAlmostEqual(got["fs_error_before_lsb"], -0.4, delta=1e-9)
+        self.assertAlmostEqual(got["zs_error_before_lsb"], 0.3, delta=1e-9)
+        self.assertEqual((got["trim_code"], got["trim_code_low"], got["trim_code_high"]), (10, 8, 12))
+
+    def test_worst_at_the_low_code(self):
+        # Low T_15: the lowest code is worst, 28.60 x 108 / 110 = 28.08 uA, -0.46 LSB
+        got = self.got(after(1.0, 28.90, 1.0, 28.60, 1.0, 28.95))
+        self.assertAlmostEqual(got["fs_error_after_lsb"], 0.46, delta=1e-9)
+        self.assertAlmostEqual(got["fs_error_after_best_code_lsb"], 0.2, delta=1e-9)
+
+    def test_worst_over_temperatures_in_any_order(self):
+        # 29.40 at the high code, 29.93455 uA, beats 28.70 at the low code, 28.17818 uA
+        values = [(1.3, 29.40), (1.0, 29.0), (0.3, 28.70)]
+        for order in itertools.permutations(values):
+            got = self.got(after(*order[0], *order[1], *order[2]))
+            self.assertAlmostEqual(got["fs_error_after_lsb"], 0.46727, delta=1e-5, msg=order)
+            self.assertAlmostEqual(got["fs_error_after_best_code_lsb"], 0.2, delta=1e-9, msg=order)
+            # |0.3 - 1| = 0.7 uA beats 1.3 - 1 = 0.3 uA, so the sign is dropped
+            self.assertAlmostEqual(got["zs_error_after_lsb"], 0.35, delta=1e-9, msg=order)
+
+    def test_positive_zero_scale_worst(self):
+        for order in itertools.permutations([(1.9, 29.0), (0.8, 29.0), (1.0, 29.0)]):
+            got = self.got(after(*order[0], *order[1], *order[2]))
+            self.assertAlmostEqual(got["zs_error_after_lsb"], 0.45, delta=1e-9, msg=order)
+
+    def test_codes_clipped_at_zero(self):
+        # Codes 0 to 2: 28.8 x 102 / 100 = 29.376 uA, +0.188 LSB. With codes -2 and -1 it
+        # would be 28.8 x 98 / 100 = 28.224 uA, 0.388 LSB.
+        got = self.got(after(1.0, 28.8, 1.0, 28.8, 1.0, 28.8), code=0)
+        self.assertAlmostEqual(got["fs_error_after_lsb"], 0.188, delta=1e-9)
+        self.assertEqual((got["trim_code_low"], got["trim_code_high"]), (0, 2))
+
+    def test_codes_clipped_at_31(self):
+        # Codes 29 to 31: 29.2 x 129 / 131 = 28.75420 uA, 0.12290 LSB. With 32 and 33 it
+        # would be 29.2 x 133 / 131 = 29.64580 uA, 0.32290 LSB.
+        got = self.got(after(1.0, 29.2, 1.0, 29.2, 1.0, 29.2), code=31)
+        self.assertAlmostEqual(got["fs_error_after_lsb"], 0.12290, delta=1e-5)
+        self.assertEqual((got["trim_code_low"], got["trim_code_high"]), (29, 31))
+
+    def test_before_figures_keep_their_sign(self):
+        got = self.got(after(1.0, 29.0, 1.0, 29.0, 1.0, 29.0), before={1: 0.7, 15: 29.9})
+        self.assertAlmostEqual(got["fs_error_before_lsb"], 0.45, delta=1e-9)
+        self.assertAlmostEqual(got["zs_error_before_lsb"], -0.15, delta=1e-9)
+        self.assertAlmostEqual(got["fs_error_after_lsb"], trim.t15_at(29.0, 10, 12) / 2 - 14.5, delta=1e-9)
+
+    def test_missing_or_garbled_input_fails(self):
+        good = after(1.0, 29.0, 1.0, 29.0, 1.0, 29.0)
+        two = {temp: good[temp] for temp in (-40.0, 25.0)}
+        four = {**good, 125.0: {1: 1.0, 15: 29.0}}
+        cases = [
+            ("a temperature missing", two, self.BEFORE, 10),
+            ("a temperature more", four, self.BEFORE, 10),
+            ("not a mapping", list(good.values()), self.BEFORE, 10),
+            ("T_15 missing", {**good, 25.0: {1: 1.0}}, self.BEFORE, 10),
+            ("T_15 None", {**good, 105.0: {1: 1.0, 15: None}}, self.BEFORE, 10),
+            ("T_15 nan", {**good, 105.0: {1: 1.0, 15: math.nan}}, self.BEFORE, 10),
+            ("T_1 text", {**good, -40.0: {1: "1.0", 15: 29.0}}, self.BEFORE, 10),
+            ("T_1 before missing", good, {15: 29.0}, 10),
+            ("T_15 before None", good, {1: 1.0, 15: None}, 10),
+            ("code out of range", good, self.BEFORE, 32),
+            ("code not an integer", good, self.BEFORE, 10.0),
+        ]
+        for what, afters, before, code in cases:
+            with self.assertRaises(trim.TrimError, msg=what):
+                trim.figures(before, afters, code)
 
 
 class Thresholds(unittest.TestCase):
@@ -192,195 +278,18 @@ class Netlist(unittest.TestCase):
         self.assertGreater(stop, trim.edge_ns(windows[1][1] + 1) + trim.PERIOD_NS / 2)
 
 
-class SearchHeader(unittest.TestCase):
-    def test_same_copy_at_every_temperature(self):
-        cold = trim.search_header("header.spice", "* tt temp=-40\n" + HEADER.replace(".temp 25", ".temp -40"))
-        hot = trim.search_header("header.spice", "* tt temp=105\n" + HEADER.replace(".temp 25", ".temp 105"))
-        self.assertEqual(cold, hot)
-        self.assertNotIn("temp=", cold)
-        self.assertEqual(trim.header_conditions(cold), (25.0, 1.8))
-        self.assertIn(".option seed=1", cold)
+class HeaderCopy(unittest.TestCase):
+    def test_copy_at_other_conditions(self):
+        text = trim.header_copy("header.spice", "* ss temp=-40\n" + HEADER.replace(".temp 25", ".temp -40")
+                                .replace("1.8", "1.71"), 105.0, 1.71, "for the trim check")
+        self.assertTrue(text.startswith("* Copy of header.spice at 105 C and 1.71 V for the trim check\n"))
+        self.assertNotIn("temp=", text)
+        self.assertEqual(trim.header_conditions(text), (105.0, 1.71))
+        self.assertIn(".option seed=1", text)
+        self.assertIn(".param other=3", text)
 
-    def test_seed_stays_apart(self):
-        first = trim.search_header("header.spice", HEADER)
-        second = trim.search_header("header.spice", HEADER.replace("seed=1", "seed=2"))
-        self.assertNotEqual(first, second)
-
-
-class RunKey(unittest.TestCase):
-    def setUp(self):
-        self.folder = Path(tempfile.mkdtemp())
-        self.addCleanup(shutil.rmtree, self.folder)
-
-    def tree(self, name, leaf="R1 a 0 1k\n"):
-        """A deck that includes a header, which includes a kit file by a quoted relative path."""
-        root = self.folder / name
-        (root / "kit" / "models").mkdir(parents=True)
-        (root / "kit" / "models" / "fet.spice").write_text(".model n nmos level=1\n")
-        (root / "kit" / "corner.spice").write_text('* corner\n.include "models/fet.spice"\n.lib lib.spice tt\n')
-        (root / "kit" / "lib.spice").write_text(".lib tt\n.param x=1\n.endl\n")
-        (root / "header.spice").write_text(f".include {root / 'kit' / 'corner.spice'}\n.temp 25\n")
-        (root / "leaf.sp").write_text(leaf)
-        (root / "before.sp").write_text(f"title\n.include {root / 'header.spice'}\n.include leaf.sp\n.end\n")
-        return root
-
-    def test_same_contents_in_two_folders_share_a_key(self):
-        first, second = self.tree("first"), self.tree("second")
-        self.assertEqual(trim.run_key(first / "before.sp"), trim.run_key(second / "before.sp"))
-
-    def test_any_included_file_changes_the_key(self):
-        root = self.tree("one")
-        base = trim.run_key(root / "before.sp")
-        for name in ("before.sp", "header.spice", "leaf.sp", "kit/corner.spice", "kit/models/fet.spice", "kit/lib.spice"):
-            path = root / name
-            text = path.read_text()
-            path.write_text(text + "* one more line\n")
-            self.assertNotEqual(trim.run_key(root / "before.sp"), base, name)
-            path.write_text(text)
-        self.assertEqual(trim.run_key(root / "before.sp"), base)
-
-    def test_startup_file_changes_the_key(self):
-        root = self.tree("one")
-        startup = root / ".spiceinit"
-        startup.write_text("set ngbehavior=hsa\n")
-        with_startup = trim.run_key(root / "before.sp", startup)
-        self.assertNotEqual(with_startup, trim.run_key(root / "before.sp"))
-        startup.write_text("set ngbehavior=ps\n")
-        self.assertNotEqual(with_startup, trim.run_key(root / "before.sp", startup))
-
-    def test_missing_include_fails(self):
-        root = self.tree("one")
-        (root / "kit" / "models" / "fet.spice").unlink()
-        with self.assertRaisesRegex(trim.TrimError, "fet.spice, which does not exist"):
-            trim.run_key(root / "before.sp")
-        (root / "kit" / "models" / "fet.spice").write_text(".model n nmos level=1\n")
-        with self.assertRaisesRegex(trim.TrimError, "cannot read"):
-            trim.run_key(root / "absent.sp")
-        with self.assertRaisesRegex(trim.TrimError, "cannot read"):
-            trim.run_key(root / "before.sp", root / "absent_spiceinit")
-
-    def test_include_loop_fails(self):
-        root = self.tree("one")
-        (root / "leaf.sp").write_text(".include before.sp\n")
-        with self.assertRaisesRegex(trim.TrimError, "includes itself"):
-            trim.run_key(root / "before.sp")
-
-
-class Sharing(unittest.TestCase):
-    KEY = "0123abcd"
-
-    def setUp(self):
-        self.base = Path(tempfile.mkdtemp())
-        self.addCleanup(shutil.rmtree, self.base)
-        self.store = self.base / trim.SHARED_FOLDER
-        self.calls = []
-
-    def run_folder(self, name):
-        folder = self.base / name
-        folder.mkdir()
-        (folder / "before.sp").write_text(f"deck of {name}\n")
-        return folder
-
-    def simulate(self, folder, wave="time clk\n1 0\n", fail=None, wait=None):
-        def run():
-            self.calls.append(folder.name)
-            if wait:
-                wait()
-            if fail:
-                raise trim.TrimError(fail)
-            (folder / "before.txt").write_text(wave)
-            (folder / "before.log").write_text("Doing analysis at TEMP = 25\n")
-        return run
-
-    def test_second_caller_reads(self):
-        first, second = self.run_folder("temp_-40"), self.run_folder("temp_105")
-        place, source, simulated = trim.share_untrimmed(self.store, self.KEY, first, self.simulate(first))
-        self.assertTrue(simulated)
-        self.assertEqual(place, self.store / self.KEY)
-        got = trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
-        self.assertEqual(got, (place, str(first), False))
-        self.assertEqual(self.calls, ["temp_-40"])
-        self.assertEqual((second / "before.txt").read_text(), (first / "before.txt").read_text())
-        self.assertTrue((second / "before.log").is_file())
-        self.assertEqual((second / "before.sp").read_text(), "deck of temp_105\n")
-
-    def test_other_key_simulates(self):
-        first, second = self.run_folder("sample_1"), self.run_folder("sample_2")
-        trim.share_untrimmed(self.store, self.KEY, first, self.simulate(first, "time clk\n1 0\n"))
-        _, _, simulated = trim.share_untrimmed(self.store, "ffff0000", second, self.simulate(second, "time clk\n2 1\n"))
-        self.assertTrue(simulated)
-        self.assertEqual(self.calls, ["sample_1", "sample_2"])
-        self.assertEqual((second / "before.txt").read_text(), "time clk\n2 1\n")
-
-    def test_waiting_caller_reads_after_the_first_finishes(self):
-        first, second = self.run_folder("temp_-40"), self.run_folder("temp_25")
-        started, release, results = threading.Event(), threading.Event(), {}
-
-        def hold():
-            started.set()
-            release.wait(10)
-
-        def call(folder, simulate):
-            try:
-                results[folder.name] = trim.share_untrimmed(self.store, self.KEY, folder, simulate)
-            except trim.TrimError as error:
-                results[folder.name] = error
-
-        owner = threading.Thread(target=call, args=(first, self.simulate(first, wait=hold)))
-        owner.start()
-        self.assertTrue(started.wait(10))
-        waiter = threading.Thread(target=call, args=(second, self.simulate(second)))
-        waiter.start()
-        time.sleep(0.3)
-        self.assertTrue(waiter.is_alive())
-        release.set()
-        owner.join(10)
-        waiter.join(10)
-        self.assertEqual(self.calls, ["temp_-40"])
-        self.assertEqual(results["temp_25"][1:], (str(first), False))
-        self.assertEqual((second / "before.txt").read_text(), (first / "before.txt").read_text())
-
-    def test_failed_run_fails_every_reader(self):
-        first, second = self.run_folder("temp_-40"), self.run_folder("temp_25")
-        with self.assertRaisesRegex(trim.TrimError, "ngspice exited with 1"):
-            trim.share_untrimmed(self.store, self.KEY, first, self.simulate(first, fail="ngspice exited with 1"))
-        with self.assertRaisesRegex(trim.TrimError, "failed: .*temp_-40: ngspice exited with 1"):
-            trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
-        self.assertEqual(self.calls, ["temp_-40"])
-        self.assertFalse((second / "before.txt").exists())
-
-    def test_crashed_run_fails(self):
-        second = self.run_folder("temp_25")
-        place = self.store / self.KEY
-        place.mkdir(parents=True)
-        (place / "owner.txt").write_text("temp_-40, process 1\n")
-        with self.assertRaisesRegex(trim.TrimError, "started by temp_-40, process 1, ended without a result"):
-            trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
-        self.assertEqual(self.calls, [])
-
-    def shared(self):
-        first = self.run_folder("temp_-40")
-        trim.share_untrimmed(self.store, self.KEY, first, self.simulate(first))
-        return self.store / self.KEY, self.run_folder("temp_25")
-
-    def test_half_written_result_fails(self):
-        place, second = self.shared()
-        (place / "before.txt").write_text("time clk\n")
-        with self.assertRaisesRegex(trim.TrimError, "before.txt is missing or differs"):
-            trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
-        (place / "before.txt").unlink()
-        with self.assertRaisesRegex(trim.TrimError, "before.txt is missing or differs"):
-            trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
-        self.assertEqual(self.calls, ["temp_-40"])
-
-    def test_garbled_marker_fails(self):
-        place, second = self.shared()
-        marker = (place / "done.txt").read_text()
-        for text in ("", "garbled\n", marker.replace(self.KEY, "feed"), marker.replace("before.log", "other.log")):
-            (place / "done.txt").write_text(text)
-            with self.assertRaises(trim.TrimError, msg=text):
-                trim.share_untrimmed(self.store, self.KEY, second, self.simulate(second))
-        self.assertEqual(self.calls, ["temp_-40"])
+    def test_labels(self):
+        self.assertEqual([trim.temp_label(temp) for temp in trim.CHECK_TEMPS], ["m40", "25", "105"])
 
 
 class Ngspice(unittest.TestCase):
@@ -442,6 +351,135 @@ class CommandLine(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0)
             self.assertIn("header is at 25 C", result.stderr)
             self.assertEqual(result.stdout, "")
+
+
+# A stand-in for ngspice on PATH: an ideal quantizer whose gain depends on the header's
+# temperature, written on the deck's own schedule. It records every deck it runs.
+FAKE_NGSPICE = """#!{python}
+import os, re, sys
+from pathlib import Path
+sys.path.insert(0, {tests!r})
+import importlib.util
+import ideal_quantizer
+spec = importlib.util.spec_from_file_location("trim_bench", {script!r})
+trim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim)
+
+deck = Path(sys.argv[-1]).read_text()
+header = Path(re.search(r"(?m)^\\.include (\\S+)", deck)[1]).read_text()
+temp, vdd = trim.header_conditions(header)
+code = sum(1 << bit for bit in range(5) if f"Rtrim{{bit}} trim{{bit}} vddd" in deck)
+output = re.search(r"wrdata (\\S+)", deck)[1]
+label = output[:-len(".txt")]
+with open(os.environ["FAKE_RECORD"], "a") as record:
+    record.write(f"{{label}} {{temp:g}} {{vdd:g}} {{code}}\\n")
+print(f"Doing analysis at TEMP = {{temp}}")
+if os.environ.get("FAKE_FAIL") == label:
+    sys.exit(1)
+if os.environ.get("FAKE_GARBLE") == label:
+    Path(output).write_text(" time v(clk)\\n 0.0 x\\n")
+    sys.exit(0)
+gain = {{25.0: 1.0085, -40.0: 1.02, 105.0: float(os.environ.get("FAKE_HOT_GAIN", "0.99"))}}[temp]
+levels = [(2 * k - 1) * gain * (100 + code) / 116 for k in range(1, 16)]
+spans = trim.UNTRIMMED if label == "before" else trim.TRIMMED
+ideal_quantizer.write_wave(output, ideal_quantizer.ideal_wave(trim, levels, [spans[1], spans[15]]))
+"""
+
+
+def sampled(level, span):
+    """The threshold that the ramp reads: the middle of the 0.2 uA step that holds level."""
+    low = span[0] - span[1]
+    return low + trim.STEP_UA * math.floor((level - low) / trim.STEP_UA) + trim.STEP_UA / 2
+
+
+class WholeRun(unittest.TestCase):
+    """The bench end to end on the stand-in, at an ss-like corner: -40 C and 1.71 V."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(lambda: subprocess.run(["rm", "-rf", str(self.folder)]))
+        bin_folder = self.folder / "bin"
+        bin_folder.mkdir()
+        fake = bin_folder / "ngspice"
+        fake.write_text(FAKE_NGSPICE.format(python=sys.executable, tests=str(HERE), script=str(SCRIPT)))
+        fake.chmod(0o755)
+        run = self.folder / "run"
+        run.mkdir()
+        netlist = self.folder / "cells.spice"
+        netlist.write_text(".subckt mirror_array a b\n.ends\n")
+        header = self.folder / "header.spice"
+        header.write_text("* ss temp=-40\n" + HEADER.replace(".temp 25", ".temp -40").replace("1.8", "1.71"))
+        self.record = self.folder / "record.txt"
+        self.env = {"PATH": f"{bin_folder}:{os.environ.get('PATH', '')}", "SIGNOFF_DIR": str(run),
+                    "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                    "SIGNOFF_CORNER": "ss_n40C_1v71", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.71",
+                    "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "", "FAKE_RECORD": str(self.record)}
+        self.run_folder = run
+
+    def bench(self, *args, **extra):
+        return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True,
+                              env=dict(self.env, **extra), cwd=HERE.parent, timeout=120)
+
+    def test_four_decks_and_figures(self):
+        result = self.bench("--jobs", "3")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+
+        # Before: 29 x 1.0085 = 29.2465 uA reads 29.3 uA, so n = 116 x 29 / 29.3 - 100 = 14.8 -> 15
+        before = {k: sampled(level * 1.0085, trim.UNTRIMMED[k]) for k, level in ((1, 1.0), (15, 29.0))}
+        self.assertAlmostEqual(before[15], 29.3, delta=1e-9)
+        code = 15
+        gains = {-40.0: 1.02, 25.0: 1.0085, 105.0: 0.99}
+        afters = {temp: {k: sampled(level * gain * 115 / 116, trim.TRIMMED[k]) for k, level in ((1, 1.0), (15, 29.0))}
+                  for temp, gain in gains.items()}
+        # 105 C: 29 x 0.99 x 115 / 116 = 28.4621 uA reads 28.5, and at code 13 it is
+        # 28.5 x 113 / 115 = 28.0043 uA, -0.4978 LSB. That beats -40 C, where 29.3250 uA
+        # reads 29.3, and at code 17 it is 29.3 x 117 / 115 = 29.8096 uA, +0.4048 LSB.
+        self.assertAlmostEqual(afters[105.0][15], 28.5, delta=1e-9)
+        self.assertAlmostEqual(afters[-40.0][15], 29.3, delta=1e-9)
+        self.assertEqual(printed["fs_error_after_lsb"], "0.4978")
+        self.assertEqual(printed["fs_error_after_105_lsb"], "-0.2500")
+        self.assertEqual(printed["fs_error_after_m40_lsb"], "0.1500")
+        self.assertEqual(printed["trim_code"], "15")
+        expected = {name: (str(value) if isinstance(value, int) else f"{value:.4f}")
+                    for name, value in trim.figures(before, afters, code)}
+        self.assertEqual(printed, expected)
+
+        runs = sorted(line.split() for line in self.record.read_text().splitlines())
+        self.assertEqual(runs, [["after_105", "105", "1.71", "15"], ["after_25", "25", "1.71", "15"],
+                                ["after_m40", "-40", "1.71", "15"], ["before", "25", "1.8", "16"]])
+        summary = (self.run_folder / "trim_summary.txt").read_text()
+        self.assertIn("4 decks, 3 at once", summary)
+        self.assertNotIn("shared", summary)
+
+    def test_failed_deck_fails(self):
+        for label in ("before", "after_105"):
+            self.record.unlink(missing_ok=True)
+            result = self.bench(FAKE_FAIL=label)
+            self.assertNotEqual(result.returncode, 0, label)
+            self.assertIn(f"ngspice exited with 1 on {label}.sp", result.stderr)
+            self.assertEqual(result.stdout, "")
+        # The three trimmed decks all ran, so each failure is reported
+        self.assertEqual(len(self.record.read_text().splitlines()), 4)
+
+    def test_garbled_output_fails(self):
+        result = self.bench(FAKE_GARBLE="after_25")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("after_25.txt", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_threshold_outside_window_fails(self):
+        # 105 C at 0.93: 29 x 0.93 x 115 / 116 = 26.74 uA, below the trimmed window from 27 uA
+        result = self.bench(FAKE_HOT_GAIN="0.93")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("after_105.txt: threshold 15 not found between 27 and 31 uA", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_jobs_beyond_four_refused(self):
+        result = self.bench("--jobs", "5")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertFalse(self.record.exists())
 
 
 if __name__ == "__main__":
