@@ -1,47 +1,55 @@
-.subckt comparator vdda vddd vss in phi phib phid phidb t vcn vcp vbl
+.subckt comparator vdda vddd vss in phi phib phid phidb t vcl vch vbl
 
 * INPUT NODE CLAMPS
-* Unclamped, in runs to a rail and a copy or leg drops out of saturation, and its channel
-* charge kicks the shared gate line. Each clamp is a follower on a cascode gate.
-XMcl vdda vcn in vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow: off by 0.3 V at the reset level, in above 0.25 V at 40 uA
-XMch vss vcp in vdda sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ holds in near the legs' cascode source at 34 uA
+* Followers on two lines from ref_bias that sit just under and just over the reset level,
+* so after a large difference current in starts the next reset within about 0.2 V of it.
+* With the clamps on the cascode gates in fell to 0.34 V and rose to 1.42 V, the legs and
+* copies left saturation, and the next trip moved by up to 2.5 uA.
+XMcl vdda vcl in vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the vcl replica: 2 uA knee 0.1 V under the reset level, 30 uA within 0.3 V
+XMch vss vch in vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the vch replica: 2 uA knee 0.15 V over the reset level
 
 * PREAMPLIFIER, IN TO NB
-* While phi is low the switch makes XMa a diode that takes the difference current, and
-* in settles one VGS above ground, which keeps copy and leg saturated. On release the
-* difference current goes on into nb.
-XMa nb in vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ W/L of the dref unit: VGS near 0.95 V at 4 uA, so in resets above 0.85 V; 3.4 um2 for 1.8 mV
-XMla nb vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two vbl units, 4 uA; long, so its mismatch moves the reset level little
-XMza in phib nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the switch below 0.85 V; long, its charge mismatch was 0.07 uA of sigma
-XMzb in phi nb vdda sky130_fd_pr__pfet_01v8 W=2 L=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries it from 0.9 V up, tens of kohm at ss cold
+* While phi is low the switch makes XMa a diode that takes the difference current, and in
+* settles one VGS above ground, which keeps copy and leg saturated. On release the
+* difference current goes on into nb. XMzo and XMzq close the loop again once the latch
+* has decided, so in drifts only during T_int.
+XMa nb in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in resets at 0.9 to 0.95 V; small gate, in settles in a few ns
+XMla nb vbl vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four vbl units, 8 uA: gm for the reset; long, so its mismatch moves the level little
+XMza in phib nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the switch below 0.85 V
+XMzb in phi nb vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries it from 0.9 V up, about 10 kohm at ss cold
+XMzo in on nb vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only once on has fallen
+XMzq in op nb vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMzo for op
 
 * MATCHED HALF, INR TO NBR
-* The same clamps, preamplifier and switches with no input current, and a capacitor for
-* the array's wiring on inr, so switch charge and feedthrough land alike on both halves.
-XMclr vdda vcn inr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMcl
-XMchr vss vcp inr vdda sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ as XMch
-XMr nbr inr vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMa
-XMlr nbr vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMla
-XMzc inr phib nbr vss sky130_fd_pr__nfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMza
-XMzd inr phi nbr vdda sky130_fd_pr__pfet_01v8 W=2 L=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMzb
+* The same clamps, preamplifier and switches with no input current, and a capacitor for the
+* array's wiring on inr, so switch charge and feedthrough land alike on both halves.
+XMclr vdda vcl inr vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMcl
+XMchr vss vch inr vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMch
+XMr nbr inr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMa
+XMlr nbr vbl vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMla
+XMzc inr phib nbr vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMza
+XMzd inr phi nbr vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMzb
+XMzr inr on nbr vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMzo
+XMzs inr op nbr vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMzq
 XCr inr vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ about 54 fF, the drawn array's wiring on in (49 to 56 fF)
 
 * INPUT PAIR, ON FOR T_INT
 * Between phi and phid the pair discharges the precharged on and op by amounts that follow
-* nb - nbr, so the latch starts from an imbalance of tens of mV. The long tail device
-* limits the pair to a few uA: with nb near 1 V a short one empties both nodes within
-* T_int. The pair goes on pushing while the latch regenerates and is cut by on and op
-* themselves once either falls, so no sharp edge lands on the latch at phid.
-XMia on nb ti vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2: 6 mV sigma, 0.05 uA at the input
+* nb - nbr, so the latch starts from an imbalance of tens of mV. The long tail device keeps
+* both nodes from emptying within T_int. The pair goes on pushing while the latch
+* regenerates and is cut by on and op themselves once either falls, so no sharp edge lands
+* on the latch at phid and no current flows after the decision.
+XMia on nb ti vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2; larger, its gate slows nb more than it gains in offset
 XMib op nbr ti vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMia
 XMe3 ti on tk vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens when on falls
 XMe4 tk op tj vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens when op falls
-XMe2 tj phi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: a few uA, on and op fall about 0.5 V in T_int
+XMe2 tj phi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: about 10 uA, on and op fall 0.3 to 0.5 V in T_int
 
 * LATCH, PRECHARGED WHILE PHI IS LOW, FIRED BY PHID
 * The PMOS pair is cut off during T_int, so the input pair alone sets the imbalance.
-* Regeneration is kept near 0.5 ns by the long tail and the MOS capacitors: a latch much
-* faster than the simulator's 1 ns steps can be resolved the wrong way by the solver.
+* Regeneration is held near 0.5 ns by the long tail and the MOS capacitors. A latch much
+* faster than the simulator's 1 ns steps was resolved the wrong way in some conversions at
+* ngspice's default tolerance.
 XMt ts phid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: about 10 uA, slows regeneration
 XMxa on op ts vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerating pair, 0.6 um2 like the input pair
 XMxb op on ts vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMxa
@@ -51,7 +59,7 @@ XMya on op th vddd sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=
 XMyb op on th vddd sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMya
 XMpa on phi vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ precharge, smallest: 12 ns to do it
 XMpb op phi vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMpa
-XMca vss on vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MOS capacitor, about 8 fF, slows regeneration
+XMca vss on vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MOS capacitor, about 17 fF, slows regeneration
 XMcb vss op vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMca
 
 * LATCH OUTPUT INVERTERS
