@@ -488,3 +488,66 @@ was eased.
      - The row's figure is the worst over n - 2 to n + 2 around the best code, and
        testmode is run once at ss and ff outside CI. Mended in the trim bench.
      - trim bench (trim_full_scale) at every corner, testmode at ss and ff recorded
+
+Review of the matched-half comparator
+-------------------------------------
+
+The comparator was rebuilt around a matched half (a common-source preamplifier per half,
+reset as a diode, a double-tail latch fired by phid, a load line vbl of its own). One
+reviewer who had no part in it read the specification, the plan and the change alone, and
+ran comparator 8 on the array's cascodes with ideal currents in ngspice at the corners and
+crossings (schematic). The findings below were mended in the comparator as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After a conversion at -17 uA the input sits on its clamp at 0.34 V (ss, -40 C) and
+       reaches only 0.874 V of its 1.02 V reset level by the next sampling edge, so a
+       following +1 uA is decided wrongly. The next trip moves by 1.55 to more than 2.5 uA
+       after -17 uA, and by 0.3 to 1.75 uA after 4 uA. Fifteen comparators give 24 and 27
+       code errors in the 13/100 sine with ideal inputs at tt and ss. The reset time
+       constant is 6 to 11 ns against 12.5 ns.
+     - blocks conversion_sine and conversion_random
+     - 8 uA per preamplifier half. The clamps sit on two lines of their own (vcl, vch)
+       made by replicas of the preamplifier and of the clamps, so each clamp knee lies
+       0.1 V under or 0.15 V over the reset level at every corner. Two switches gated by on
+       and op close the loop again once the latch has decided. After two conversions at
+       -31 to +29 uA the trip stays within 0.05 uA of its value at tt, ss and ff.
+     - memory runs of comparator 8 recorded in the comparator notes; conversion_random and
+       conversion_sine on the whole circuit
+   * - C2
+     - Trip sigma over 30 samples is 0.162 uA at tt and 0.236 uA at ff, 105 C, against
+       0.12 uA. The gain ahead of the latch is lowest at ff.
+     - costs margin on dnl_mismatch
+     - Long PMOS loads on a high-VSG line (their current mismatch had moved the reset
+       level), a longer T_int, and the offset measured again with the final circuit.
+     - make comparator30 (tt, ss, ff), recorded in the comparator notes
+   * - C3
+     - A full-scale column step moves vcn by 85 to 109 mV and vcp by 68 to 117 mV at tt,
+       because the clamps let in reach 0.34 V and 1.42 V, outside the cascodes'
+       saturation.
+     - costs margin
+     - The clamps no longer sit on vcn and vcp, and in stays within about 0.3 V of its
+       reset level.
+     - memory runs; conversion_random on the whole circuit
+   * - C4
+     - At ss, 105 C, 1.71 V the input pair, still on while phi is high, pulls the high
+       latch node down to 0.68 to 0.85 V after a decision, q and qb both sit low until
+       reset, and about 10 uA flows per comparator.
+     - costs margin
+     - The input pair's tail runs through two series devices gated by on and op, so it is
+       cut as soon as the latch leans, and no current flows after the decision.
+     - comparator_decision and decision at every corner
+   * - C5
+     - Comments gave the switch resistance, the minimum reset level and the input pair's
+       tail current wrongly, and the SR latch starts metastable until the first decision.
+     - cosmetic
+     - Comments corrected. The first conversion after power-up is not valid (datasheet).
+     - none needed

@@ -1,12 +1,12 @@
 .subckt comparator vdda vddd vss in phi phib phid phidb t vcl vch vbl
 
 * INPUT NODE CLAMPS
-* Followers on two lines from ref_bias that sit just under and just over the reset level,
-* so after a large difference current in starts the next reset within about 0.2 V of it.
+* Followers on two lines from ref_bias that sit under and over the reset level, so after
+* a large difference current in starts the next reset within about 0.3 V of it.
 * With the clamps on the cascode gates in fell to 0.34 V and rose to 1.42 V, the legs and
 * copies left saturation, and the next trip moved by up to 2.5 uA.
-XMcl vdda vcl in vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the vcl replica: 2 uA knee 0.1 V under the reset level, 30 uA within 0.3 V
-XMch vss vch in vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the vch replica: 2 uA knee 0.15 V over the reset level
+XMcl vdda vcl in vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the vcl replica: 2 uA knee 0.2 V under the reset level; long, so its leak there matches
+XMch vss vch in vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the vch replica: 2 uA knee 0.2 V over the reset level; long, so its leak there matches
 
 * PREAMPLIFIER, IN TO NB
 * While phi is low the switch makes XMa a diode that takes the difference current, and in
@@ -14,19 +14,19 @@ XMch vss vch in vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58
 * difference current goes on into nb. XMzo and XMzq close the loop again once the latch
 * has decided, so in drifts only during T_int.
 XMa nb in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in resets at 0.9 to 0.95 V; small gate, in settles in a few ns
-XMla nb vbl vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four vbl units, 8 uA: gm for the reset; long, so its mismatch moves the level little
+XMla nb vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four vbl units, 8 uA: gm for the reset; long, so its mismatch moves the level little
 XMza in phib nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the switch below 0.85 V
-XMzb in phi nb vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries it from 0.9 V up, about 10 kohm at ss cold
+XMzb in phi nb vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries it from 0.9 V up, hundreds of kohm at ss cold, which the loop tolerates
 XMzo in on nb vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only once on has fallen
 XMzq in op nb vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMzo for op
 
 * MATCHED HALF, INR TO NBR
 * The same clamps, preamplifier and switches with no input current, and a capacitor for the
 * array's wiring on inr, so switch charge and feedthrough land alike on both halves.
-XMclr vdda vcl inr vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMcl
-XMchr vss vch inr vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMch
+XMclr vdda vcl inr vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMcl
+XMchr vss vch inr vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMch
 XMr nbr inr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMa
-XMlr nbr vbl vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMla
+XMlr nbr vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMla
 XMzc inr phib nbr vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMza
 XMzd inr phi nbr vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMzb
 XMzr inr on nbr vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMzo

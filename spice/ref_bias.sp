@@ -16,20 +16,23 @@ XMbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 p
 * COMPARATOR LOAD LINE
 * The preamplifier loads swing with every decision and kick their gate line, so they get a
 * line of their own, kept off vbp, which sets dref and the cascode gates.
-XMbl vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA unit at high VSG, so the loads match at about 1%
+XMbl vbl vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit; VSG leaves its sink 0.25 V at ss cold, loads match at 0.5%
 
 * COMPARATOR CLAMP LINES
-* Replicas of the preamplifier's XMa at a quarter and at twice its current sit about 0.1 V
-* under and 0.15 V over the comparators' reset level at every corner, and replicas of the
-* clamps on them set vcl and vch, so each clamp carries its 2 uA knee current there.
-XMsa va vbl vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA, one vbl unit
-XMva va va vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMa, a quarter of its current
-XMsb vcl vbl vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA knee current
-XMvc vcl vcl va vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the clamp XMcl
+* Replicas of the preamplifier's XMa at a sixteenth and at twice its current density sit
+* about 0.2 V under and over the comparators' reset level at every corner, and replicas of
+* the clamps on them set vcl and vch, so each clamp carries its 2 uA knee current there.
+* vcl sits within 0.3 V of the supply at ss cold, so its feed has a low-overdrive line vbk.
+XMsa va vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, one vbl unit
+XMva va va vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four XMa units at 0.5 uA each, a sixteenth of its density
+XMbk vbk vbk vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: 2 uA at under 0.2 V of overdrive
+XMsk vbk iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA
+XMsb vcl vbk vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA knee current, saturated at 0.25 V
+XMvc vcl vcl va vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the clamp XMcl
 XCcl vss vcl vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, takes the 30 clamps' kicks
-XMsd vh vbl vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 uA, eight vbl units
+XMsd vh vbl vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 18 uA: 16 uA for XMha, 2 uA for XMhc
 XMha vh vh vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMa, twice its current
-XMhc vch vch vh vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the clamp XMch
+XMhc vch vch vh vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the clamp XMch
 XMhs vch iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA knee current
 XCch vdda vch vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, PMOS: vch sits too low for an NMOS one
 
