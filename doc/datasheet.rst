@@ -560,8 +560,9 @@ the table's choice is one step off. At n = 15 the ramp's T_15 would be 29.24 uA 
 trim law, a full-scale error of +0.12 LSB and within the 0.75 LSB of trim_full_scale. We
 have not simulated the circuit at n = 15. Because
 the table reads T_15 only to 0.5 uA, two trim steps, the chosen code can be one step from
-the best one. The trim bench chooses its code from a ramp around T_15 instead of the
-sequencer's table, so the trim figures in the electrical table do not include this step.
+the best one. The trim bench chooses its code from a ramp around T_15, and its
+trim_full_scale figure is the worst error over every code from two steps under to two steps
+over that best code, so it covers any code that this procedure can pick.
 
 Mirror array layout
 -------------------
