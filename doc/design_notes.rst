@@ -455,6 +455,76 @@ Failures met on the way, all schematic runs:
   the spread from 1.04 to 0.66 uA but moves every corner up, and it is not in the
   circuit. The charge on in and nb has to be matched as well, for example by a replica.
 
+Comparator with a matched half (not on main)
+--------------------------------------------
+
+The plan's comparator with a reference that matches the input side was built in this
+work and is kept in main's history (commits 1ad3690 to fcda2d9), but main still uses the
+comparator above, with trtol=1. Each half is an NMOS common-source preamplifier with a PMOS
+load from a line vbl of its own. While phi is low a switch makes it a diode that takes the
+difference current, so in resets one VGS above ground, at 0.9 to 1.05 V over the corners
+and crossings. The matched half has the same devices, no input current and a 54 fF MIM
+capacitor for the array's wiring. A double-tail latch compares nb with nbr. All figures
+below are schematic runs of comparator 8 alone (comparator_trip and comparator_decision
+decks, or copies of them with nodes saved) unless a line names the whole circuit.
+
+What worked:
+
+- The nominal trip moved from +0.59 uA (ss) and -0.53 uA (ff) to within 0.03 uA at tt, ss
+  and ff and within 0.07 uA at the four crossings (commit 695e836), because switch charge
+  and feedthrough now land alike on both halves.
+- The trip bench gave the same decision in every conversion at ngspice's default tolerance,
+  at trtol=1 and at a 20 ps maximum step, at tt and ss (commits b31d59d and 695e836). At
+  ff one conversion next to the trip differed. At ss, -40 C and 0.2 uA, nb - nbr was 80 to
+  90 mV and on - op 300 to 400 mV when phid fired (20 ps step, commit 695e836).
+- Decision at 1 uA: 3.7 to 4.0 ns at tt, 4.2 to 4.4 ns at ss and 3.6 to 3.8 ns at ff alone,
+  and 3.8 to 4.5 ns for comparators 1, 8 and 15 in the whole circuit at tt and ss with the
+  decision bench of this commit, comparator 1 at ss included (commit 695e836).
+- Thirty mismatch samples gave a sigma of 0.063, 0.011 and 0.086 uA at tt, ss and ff
+  (commit b31d59d, make comparator30). At tt and ff, 3 and 2 of the samples gave no trip
+  point, because one decision reversed within 0.02 uA of it, so those figures rest on 27
+  and 28 samples.
+
+What failed, and why:
+
+- A StrongARM latch fired at phid, with the input pair's gates at nb and nbr, resolved
+  1.2 uA of overdrive the wrong way at the default tolerance. ngspice took 0.5 to 0.75 ns
+  steps through the 0.1 ns regeneration, because its truncation check scales with the
+  capacitor currents and lets small nodes jump. A 20 ps step gave a clean trip point. The
+  latch became a double tail whose input pair builds the imbalance during T_int, with the
+  PMOS pair cut until phid and regeneration slowed to about 0.5 ns.
+- With the input pair cut at phid by phidb the abrupt edge still flipped conversions near
+  the trip at tt and ff. Leaving the pair on and letting on and op cut its tail once either
+  falls made the three settings agree.
+- The mismatch came from places other than expected. Doubling the latch's devices changed
+  nothing, while the PMOS loads' current mismatch, through the preamplifier's reset level,
+  set 0.16 uA at ss until the loads became long devices at high VSG (0.011 uA). The reset
+  switches' charge set about 0.07 uA at tt until they were made longer.
+- A first review (C1 in the design review) found memory. After a large difference current
+  in sat on its clamp, 0.34 V or 1.42 V, and the 4 uA diode could not bring it back within
+  the 12.5 ns reset, so the next trip moved by up to 2.5 uA. With 8 uA per half, clamps on
+  lines vcl and vch that track the reset level through replicas of the preamplifier (knees
+  0.1 V under and 0.15 V over), and the loop closed again once the latch had decided, the
+  trip after two conversions at -31 to +29 uA stayed within 0.05 uA at tt, ss and ff (a
+  version between commits 695e836 and fcda2d9, not committed).
+- A second review (D1 to D8 in the design review) then found that those clamps leak 0.3 to
+  0.5 uA at the reset level at ff, 105 C, so their mismatch set a sigma of 0.25 uA, and
+  that the vbl and vcl feeds had no headroom at ss, -40 C. With the knees moved about
+  0.2 V away and the clamps made longer (commit fcda2d9) sigma was 0.099 uA at tt and
+  0.135 uA at ff (16 samples), and the memory returned: up to 0.35 uA at ff and 0.8 uA at
+  ss, 105 C after -31 or +29 uA.
+- In the whole circuit the tt ramp gave 3 and the ss ramp 4 wrong codes with commit
+  695e836. Each lost one output bit of a code far from any threshold (5 read as 1, 9 as 8,
+  15 as 7). A rerun of the same deck up to the first error with more nodes saved did not
+  repeat it, and showed t5 of a comparator 0.9 uA from its threshold dropping for 1 ns
+  after phid before it recovered. We read this as fifteen latches firing together at phid
+  inside ngspice's 0.5 to 0.7 ns steps, which the comparator alone did not show, and kept
+  the comparator off main.
+
+Next steps: regeneration slower than the steps that ngspice takes 2 to 4 ns after a clock
+edge, or a latch fired from the clock edge itself, and a clamp whose leak at the reset level
+stays under 0.02 uA while its knee stays within 0.15 V.
+
 Benches
 -------
 

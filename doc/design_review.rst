@@ -496,7 +496,10 @@ The comparator was rebuilt around a matched half (a common-source preamplifier p
 reset as a diode, a double-tail latch fired by phid, a load line vbl of its own). One
 reviewer who had no part in it read the specification, the plan and the change alone, and
 ran comparator 8 on the array's cascodes with ideal currents in ngspice at the corners and
-crossings (schematic). The findings below were mended in the comparator as it now stands.
+crossings (schematic). The comparator was then amended (C rows), and one more reviewer read
+the amended change (D rows). Neither version is on main: the whole circuit still lost
+output bits with it (design notes, Comparator with a matched half), so main keeps the
+comparator of the second circuit. The fixes named below are in main's history.
 
 .. list-table::
    :header-rows: 1
@@ -550,4 +553,55 @@ crossings (schematic). The findings below were mended in the comparator as it no
        tail current wrongly, and the SR latch starts metastable until the first decision.
      - cosmetic
      - Comments corrected. The first conversion after power-up is not valid (datasheet).
+     - none needed
+   * - D1
+     - At ff, 105 C, 1.89 V the PMOS clamps leak 0.3 to 0.5 uA at the reset level, so their
+       threshold mismatch acts through an exponential. Sigma over 16 samples is 0.253 uA,
+       and 0.090 uA with the clamps tied off.
+     - blocks the 0.12 uA budget
+     - Knees about 0.2 V from the reset level and longer clamps (commit fcda2d9): 0.099 uA
+       at tt and 0.135 uA at ff over 16 samples, still over at ff.
+     - make comparator30
+   * - D2
+     - At ss, 105 C, 1.71 V the trip moves by +0.25 and -0.15 uA after -31 and +29 uA,
+       because the preamplifier runs at 5.3 to 6 uA instead of 8 uA (D3).
+     - costs margin
+     - Open. With the knees of D1 the memory grows to 0.8 uA at that crossing.
+     - memory runs in the design notes
+   * - D3
+     - vbl sits 62 to 104 mV above ground at 1.71 V, so its sink is in triode, and the W = 4
+       loads differ in threshold from the W = 1 diode. The loads carry 5.3 to 6.5 uA.
+     - costs margin
+     - vbl unit W/L = 2/4 and loads of four such units (commit fcda2d9).
+     - operating point at the corners and crossings
+   * - D4
+     - The vcl feed is in triode at every corner (VDS 0.11 to 0.5 V) and the replica
+       currents are not the ratios the comments give.
+     - costs margin
+     - vcl fed from a low-overdrive line vbk, and XMhc's current counted in vh (commit
+       fcda2d9).
+     - operating point at the corners and crossings
+   * - D5
+     - Fifteen comparators at ss, 105 C move vcl by 12 mV, vch by 19 mV and vbl by 24 mV,
+       and comparator 8's trip after a 32 uA column moves from +0.15 to +0.25 uA.
+     - costs margin
+     - Open: more decoupling or lower line impedance.
+     - kick runs of fifteen comparators
+   * - D6
+     - At ff, 105 C one trip-bench decision of 141 differs between a 1 ns and a 20 ps
+       maximum step, which moves the trip by 0.02 uA.
+     - cosmetic
+     - Recorded. In the whole circuit the step dependence is larger (design notes).
+     - comparator_trip at three settings
+   * - D7
+     - Fifteen comparators draw about 190 uA of static preamplifier current at tt, and the
+       new bias branches 18 uA, against the plan's 150 uA line.
+     - costs margin on power
+     - Open. A vh replica at a lower current would save 13 uA.
+     - power bench
+   * - D8
+     - A comment gave the reset switch as about 10 kohm at ss, -40 C. It is about
+       365 kohm at the reset level, which the loop tolerates.
+     - cosmetic
+     - Comment corrected (commit fcda2d9).
      - none needed
