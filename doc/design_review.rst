@@ -523,7 +523,7 @@ comparator of the second circuit. The fixes named below are in main's history.
        0.1 V under or 0.15 V over the reset level at every corner. Two switches gated by on
        and op close the loop again once the latch has decided. After two conversions at
        -31 to +29 uA the trip stays within 0.05 uA of its value at tt, ss and ff.
-     - memory runs of comparator 8 recorded in the comparator notes; conversion_random and
+     - memory runs of comparator 8 recorded in the design notes; conversion_random and
        conversion_sine on the whole circuit
    * - C2
      - Trip sigma over 30 samples is 0.162 uA at tt and 0.236 uA at ff, 105 C, against
@@ -531,7 +531,7 @@ comparator of the second circuit. The fixes named below are in main's history.
      - costs margin on dnl_mismatch
      - Long PMOS loads on a high-VSG line (their current mismatch had moved the reset
        level), a longer T_int, and the offset measured again with the final circuit.
-     - make comparator30 (tt, ss, ff), recorded in the comparator notes
+     - make comparator30 (tt, ss, ff), recorded in the design notes
    * - C3
      - A full-scale column step moves vcn by 85 to 109 mV and vcp by 68 to 117 mV at tt,
        because the clamps let in reach 0.34 V and 1.42 V, outside the cascodes'
