@@ -160,3 +160,20 @@ took 96 CPU-minutes instead of 130, but the
 trim-feed fault's three model runs took 69 instead of 53, because with the shielded array
 they now go through all their windows before they fail. The planted faults run after every
 row, and the model fault's three runs of about 20 minutes each set the end of the run.
+
+Stopped run of 4317a67
+----------------------
+
+The CI run of commit 4317a67 on this session's machine was stopped after 71 minutes, once it
+was clear that it would end past CI's 120 minutes. The table below holds only the ngspice
+runs that had finished by then (374 CPU-minutes); the runs still going held 177 more. Every
+bench took 1.6 to 1.9 times the CPU time it took in the run of 322af02 on the earlier
+session's machine: a ramp took 34 to 41 CPU-minutes instead of 19 to 22, a sine 25 to 31
+instead of 15 to 18, and colswing 5.7 to 6.7 instead of 3.1 to 3.6. The circuit, the
+corners and the counts were those of 322af02 (with trtol=1), so the difference is the
+machine's. The decision bench now simulates 160 ns per comparator and took about the same
+CPU time as the old 360 ns bench did on the faster machine. At that rate the benches that had
+not started (random, sine60, trim, testmode, model, input_step, headroom, the logic flow and
+the faults) needed about 690 CPU-minutes more, for about 160 minutes in all.
+
+.. include:: ci_time_stopped_table.rst

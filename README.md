@@ -35,8 +35,12 @@ has rail lines between the comparator inputs' tracks and ground spines beside th
 spines (design notes, Mirror array layout). The mirror array is simulated extracted from
 its layout in every row (C only); the other blocks are schematics. Rows that are not met
 are listed, with their best figures and the attempts made, in signoff/pending. Design
-reviews of the changed input path and comparator are in doc/design_review.rst; neither's
-findings are mended yet.
+reviews are in doc/design_review.rst. Two benches changed after that run: the trim bench
+(one run per corner, no run shared between runs, the worst code of n - 2 to n + 2) and the
+decision bench (the column moves 1 ns after each sampling edge). Their rows below give the
+figures of their own `signoff sim` runs, which are named there. A comparator with a matched
+half was built and reviewed in this work but is not on main (design notes, Comparator with
+a matched half).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -45,7 +49,7 @@ findings are mended yet.
 | no_missing_codes | 0 | 0 at every corner | ramp |
 | dnl_mismatch | 0.5 LSB, 8 samples | 0.20 to 0.4985 LSB: met, with little margin in sample 2. The same samples give 0 to 69 code errors, because the offset common to all thresholds reaches about 1 LSB (design review I2) | ramp, tt, samples 1 to 8 |
 | conversion_sine | 0 code errors | tt 7, ss 39, ff 22 (one missing code at ff): **not met** | sine |
-| decision_time | 8 ns | no figure at any corner: **not met**. tt: comparators 8 and 15 2.95 to 3.27 ns, comparator 1 3.16 ns above its threshold but it stays high 1 uA below it; ss: comparator 15 3.88 and 4.05 ns, 1 and 8 do not toggle; ff: comparator 15 1.51 and 1.96 ns, 1 and 8 do not toggle | decision |
+| decision_time | 8 ns | tt 2.36 to 3.25 ns, ff 1.35 to 2.04 ns; at ss comparators 8 and 15 3.69 to 3.93 ns, comparator 1 sees -0.13 uA where 1 uA is meant and does not toggle, so there is no figure: **not met at ss** (decision bench of this commit, `signoff sim` at the three corners, schematic with the array extracted) | decision |
 | column_swing | 50 mV | 5.4, 9.1, 2.7 mV (tt, ss, ff) | colswing |
 | power | 2.5 mW | 1.84 mW at tt | power |
 | rgc_stability | 45 deg | 89.9, 90.4, 89.7 deg | rgc_loop |
@@ -53,7 +57,7 @@ findings are mended yet.
 | dac_master_stability | 45 deg | 75.2, 71.3, 81.8 deg | dac_loop |
 | input_startup | 0 levels off | 0 at every corner | startup |
 | array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.18 to 0.41 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
-| trim_full_scale | 0.75 LSB | 0.05 to 0.25 LSB after trim, at each corner at -40, 25 and 105 C (0.25 LSB at ss, -40 C; the code is chosen at 25 C and 1.8 V) | trim |
+| trim_full_scale | 0.75 LSB | 0.40 LSB at tt, the worst over -40, 25 and 105 C and over codes 12 to 16 around the best code 14 (0.15 LSB at code 14 alone); ss and ff not run with this bench (`signoff sim` of the trim bench at tt, schematic with the array extracted). The earlier bench gave 0.05 to 0.25 LSB at the best code at every corner | trim |
 | sine_60msps (stretch) | 0 code errors | 9 of 100: not met | sine60, tt |
 | sequencer_thresholds | 0.5 LSB | 0.27 LSB, 0 invalid conversions after exit | testmode, tt |
 | model_thresholds | 0.2 LSB | 0.15, 0.15, 0.05 LSB (tt, ss, ff): met. Transistor thresholds against the model at trim 8 (design notes, Model) | model (model against schematic with the extracted array) |
@@ -78,10 +82,19 @@ a patched copy it then gives 0.35 LSB with 12 thresholds outside at tt and 13 at
 (`signoff sim` of the model bench, model against schematic with the extracted array),
 so the row fails with a figure. rhiqcol should
 therefore end OPEN, which has not been through CI. The CI run took 110 minutes of wall time
-and 695 CPU-minutes on this machine (8 cores), 687 of them in ngspice, against a budget
-of 150 CPU-minutes: **over budget**, so a 2-core machine would need about 5.8 hours. doc/ci_time.rst has the table per bench and run,
-the profile of a whole-circuit run and the attempts made. A whole-circuit ramp takes 18 to
-22 CPU-minutes. The headroom tables are in doc/headroom.rst, the crossings in
+and 695 CPU-minutes on that session's machine (8 cores), 687 of them in ngspice, against a budget
+of 150 CPU-minutes: **over budget**, so a 2-core machine would need about 5.8 hours.
+
+The CI run of commit 4317a67 (.ci/run on a clean clone with an empty HOME, 2026-12-26,
+on this session's 8-core machine) was stopped after 71 minutes. By then it had spent
+551 CPU-minutes in ngspice and had run the ramps, sines, colswing, decision, power, loop and
+start-up benches, and every one of them had taken 1.6 to 1.9 times the CPU time of the CI
+run of 322af02 (a whole-circuit ramp 34 to 41 CPU-minutes). About 690 CPU-minutes of
+benches and faults were still to come, so the whole run would have taken about
+160 minutes, past CI's 120: **CI does not fit on this machine**, and the whole CI's time
+for this commit is not known. doc/ci_time.rst has the table per bench and run,
+the profile of a whole-circuit run and the attempts made. A whole-circuit ramp took 18 to
+22 CPU-minutes on that machine. The headroom tables are in doc/headroom.rst, the crossings in
 doc/crossings.rst, the layout picture in doc/mirror_array.png, and the datasheet in
 doc/datasheet.rst with its plots (doc/transfer_tt.png, doc/dnl_tt.png,
 doc/test_mode_timing.png).
