@@ -521,9 +521,17 @@ What failed, and why:
   inside ngspice's 0.5 to 0.7 ns steps, which the comparator alone did not show, and kept
   the comparator off main.
 
-Next steps: regeneration slower than the steps that ngspice takes 2 to 4 ns after a clock
-edge, or a latch fired from the clock edge itself, and a clamp whose leak at the reset level
-stays under 0.02 uA while its knee stays within 0.15 V.
+- With regeneration slowed further (commit fcda2d9 with the latch tail XMt at W/L =
+  0.42/4, the MOS capacitors at W/L = 2/2 and the header devices at L = 1) the whole-circuit
+  ramp gave 0 code errors at tt and at ss, with a largest DNL of 0.10 LSB, and the decision
+  bench gave 5.25 to 6.03 ns at ss for comparators 1, 8 and 15 (signoff sim, schematic with
+  the array extracted). Comparator 8 alone decides in 4.5 to 5.0 ns at tt and 5.3 to 5.8 ns
+  at ss, and trips at -0.01 uA at tt. The ramp at ff, the mismatch samples and the other
+  rows were not run with it.
+
+Next steps: this slower latch through the other rows (dnl_mismatch first, since the
+comparator's sigma of 0.10 to 0.135 uA is twice the second circuit's), and a clamp whose leak
+at the reset level stays under 0.02 uA while its knee stays within 0.15 V.
 
 Benches
 -------
