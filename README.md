@@ -57,7 +57,7 @@ a matched half).
 | dac_master_stability | 45 deg | 75.2, 71.3, 81.8 deg | dac_loop |
 | input_startup | 0 levels off | 0 at every corner | startup |
 | array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.18 to 0.41 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
-| trim_full_scale | 0.75 LSB | 0.40 LSB at tt, the worst over -40, 25 and 105 C and over codes 12 to 16 around the best code 14 (0.15 LSB at code 14 alone); ss and ff not run with this bench (`signoff sim` of the trim bench at tt, schematic with the array extracted). The earlier bench gave 0.05 to 0.25 LSB at the best code at every corner | trim |
+| trim_full_scale | 0.75 LSB | 0.40, 0.50, 0.30 LSB (tt, ss, ff), each the worst over -40, 25 and 105 C and over the codes two steps either side of the best code (0.15, 0.25, 0.05 LSB at the best code alone); `signoff sim` of the trim bench at each corner, schematic with the array extracted | trim |
 | sine_60msps (stretch) | 0 code errors | 9 of 100: not met | sine60, tt |
 | sequencer_thresholds | 0.5 LSB | 0.27 LSB, 0 invalid conversions after exit | testmode, tt |
 | model_thresholds | 0.2 LSB | 0.15, 0.15, 0.05 LSB (tt, ss, ff): met. Transistor thresholds against the model at trim 8 (design notes, Model) | model (model against schematic with the extracted array) |
