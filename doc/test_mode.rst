@@ -161,3 +161,11 @@ edges, with a 1 kohm source on every driven pin.
      - none, printed for the record
 
 No other corner and no mismatch sample has been run in test mode.
+
+The testmode bench was also run once at the slow and fast corners, outside CI, with the
+comparator of the second circuit (`signoff sim` of the testmode bench at ss_n40C_1v71 and
+ff_105C_1v89, schematic with the array extracted, commit 705ed17's circuit). The largest gap
+between a threshold found by the sequencer and by the ramp was 0.18 LSB at ss and 0.42 LSB at
+ff, against 0.5 LSB. The trim code that the datasheet's procedure picks from the table can
+therefore be one or two trim steps from the ramp's best one, which the trim row's figure
+now covers.
