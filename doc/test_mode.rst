@@ -160,7 +160,7 @@ edges, with a 1 kohm source on every driven pin.
      - 0
      - none, printed for the record
 
-No other corner and no mismatch sample has been run in test mode.
+No mismatch sample has been run in test mode.
 
 The testmode bench was also run once at the slow and fast corners, outside CI, with the
 comparator of the second circuit (`signoff sim` of the testmode bench at ss_n40C_1v71 and
