@@ -35,7 +35,7 @@ Rd2 dac2 0 1k
 Rd1 dac1 0 1k
 Rd0 dac0 0 1k
 
-Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac ref_bias
+Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac vbl vcl vch ref_bias
 Xdac vdda vddd 0 col x test dac6 dac5 dac4 dac3 dac2 dac1 dac0 iref vbp vcp xref idac test_dac
 Xinput vdda 0 x x d gn xref dref iref vbp vcp vcn rgc_input
 Xarray vdda 0 x d gn vcn vcp iref ibm trim4 trim3 trim2 trim1 trim0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 mirror_array

@@ -11,7 +11,7 @@ Vddd vddd 0 {vdd}
 Iref 0 iref 16u
 
 * BIAS AND CLOCK
-Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac ref_bias
+Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac vbl vcl vch ref_bias
 Vclk clks 0 PULSE(0 {vdd} 10n 0.5n 0.5n 12n 25n)
 Rclk clks clk 1k
 Xclock vddd 0 clk phi phib ck iref phid phidb clock_driver
@@ -24,8 +24,8 @@ Cp p 0 100f
 XMcc in vcn c 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Icopy c 0 PULSE(22u 24u 122.25n 1n 1n 24n 50n)
 Cc c 0 100f
-Cwin in 0 20f
-Xcmp vdda vddd 0 in phi phib phid phidb t vcn vcp comparator
+Cwin in 0 52f
+Xcmp vdda vddd 0 in phi phib phid phidb t vcl vch vbl comparator
 Ct t 0 20f
 
 .control

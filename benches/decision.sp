@@ -39,29 +39,29 @@ Rd0 dac0 0 1k
 * Wired as spice/rhiqcol.sp (tests/test_decision_top.py checks it), with a 0 V source between
 * in[k] and comparator k for k = 1, 8 and 15. Its current is the leg's less the copy's, so the
 * overdrive reads negative above the threshold.
-Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac ref_bias
+Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac vbl vcl vch ref_bias
 Xdac vdda vddd 0 col x test dac6 dac5 dac4 dac3 dac2 dac1 dac0 iref vbp vcp xref idac test_dac
 Xinput vdda 0 x x d gn xref dref iref vbp vcp vcn rgc_input
 Xarray vdda 0 x d gn vcn vcp iref ibm trim4 trim3 trim2 trim1 trim0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 mirror_array
 Xclock vddd 0 clk phi phib ck iref phid phidb clock_driver
 Vs1 in1 ci1 DC 0
-Xcmp1 vdda vddd 0 ci1 phi phib phid phidb t1 vcn vcp comparator
-Xcmp2 vdda vddd 0 in2 phi phib phid phidb t2 vcn vcp comparator
-Xcmp3 vdda vddd 0 in3 phi phib phid phidb t3 vcn vcp comparator
-Xcmp4 vdda vddd 0 in4 phi phib phid phidb t4 vcn vcp comparator
-Xcmp5 vdda vddd 0 in5 phi phib phid phidb t5 vcn vcp comparator
-Xcmp6 vdda vddd 0 in6 phi phib phid phidb t6 vcn vcp comparator
-Xcmp7 vdda vddd 0 in7 phi phib phid phidb t7 vcn vcp comparator
+Xcmp1 vdda vddd 0 ci1 phi phib phid phidb t1 vcl vch vbl comparator
+Xcmp2 vdda vddd 0 in2 phi phib phid phidb t2 vcl vch vbl comparator
+Xcmp3 vdda vddd 0 in3 phi phib phid phidb t3 vcl vch vbl comparator
+Xcmp4 vdda vddd 0 in4 phi phib phid phidb t4 vcl vch vbl comparator
+Xcmp5 vdda vddd 0 in5 phi phib phid phidb t5 vcl vch vbl comparator
+Xcmp6 vdda vddd 0 in6 phi phib phid phidb t6 vcl vch vbl comparator
+Xcmp7 vdda vddd 0 in7 phi phib phid phidb t7 vcl vch vbl comparator
 Vs8 in8 ci8 DC 0
-Xcmp8 vdda vddd 0 ci8 phi phib phid phidb t8 vcn vcp comparator
-Xcmp9 vdda vddd 0 in9 phi phib phid phidb t9 vcn vcp comparator
-Xcmp10 vdda vddd 0 in10 phi phib phid phidb t10 vcn vcp comparator
-Xcmp11 vdda vddd 0 in11 phi phib phid phidb t11 vcn vcp comparator
-Xcmp12 vdda vddd 0 in12 phi phib phid phidb t12 vcn vcp comparator
-Xcmp13 vdda vddd 0 in13 phi phib phid phidb t13 vcn vcp comparator
-Xcmp14 vdda vddd 0 in14 phi phib phid phidb t14 vcn vcp comparator
+Xcmp8 vdda vddd 0 ci8 phi phib phid phidb t8 vcl vch vbl comparator
+Xcmp9 vdda vddd 0 in9 phi phib phid phidb t9 vcl vch vbl comparator
+Xcmp10 vdda vddd 0 in10 phi phib phid phidb t10 vcl vch vbl comparator
+Xcmp11 vdda vddd 0 in11 phi phib phid phidb t11 vcl vch vbl comparator
+Xcmp12 vdda vddd 0 in12 phi phib phid phidb t12 vcl vch vbl comparator
+Xcmp13 vdda vddd 0 in13 phi phib phid phidb t13 vcl vch vbl comparator
+Xcmp14 vdda vddd 0 in14 phi phib phid phidb t14 vcl vch vbl comparator
 Vs15 in15 ci15 DC 0
-Xcmp15 vdda vddd 0 ci15 phi phib phid phidb t15 vcn vcp comparator
+Xcmp15 vdda vddd 0 ci15 phi phib phid phidb t15 vcl vch vbl comparator
 Xencoder vddd 0 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 ck d3 d2 d1 d0 encoder
 
 * OUTPUT LOADS, the next stage's input and wire

@@ -40,42 +40,42 @@ Rphid phid 0 1k
 Rphidb hi phidb 1k
 
 * LEAVES
-Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac ref_bias
+Xbias vdda 0 iref vbp vcn vcp xref dref ibm idac vbl vcl vch ref_bias
 Xdac vdda vddd 0 col x test dac6 dac5 dac4 dac3 dac2 dac1 dac0 iref vbp vcp xref idac test_dac
 Xinput vdda 0 x x d gn xref dref iref vbp vcp vcn rgc_input
 Xarray vdda 0 x d gn vcn vcp iref ibm trim4 trim3 trim2 trim1 trim0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 mirror_array
 
 * COMPARATORS BEHIND CURRENT SENSES
 Vs1 in1 ci1 DC 0
-Xcmp1 vdda vddd 0 ci1 phi phib phid phidb t1 vcn vcp comparator
+Xcmp1 vdda vddd 0 ci1 phi phib phid phidb t1 vcl vch vbl comparator
 Vs2 in2 ci2 DC 0
-Xcmp2 vdda vddd 0 ci2 phi phib phid phidb t2 vcn vcp comparator
+Xcmp2 vdda vddd 0 ci2 phi phib phid phidb t2 vcl vch vbl comparator
 Vs3 in3 ci3 DC 0
-Xcmp3 vdda vddd 0 ci3 phi phib phid phidb t3 vcn vcp comparator
+Xcmp3 vdda vddd 0 ci3 phi phib phid phidb t3 vcl vch vbl comparator
 Vs4 in4 ci4 DC 0
-Xcmp4 vdda vddd 0 ci4 phi phib phid phidb t4 vcn vcp comparator
+Xcmp4 vdda vddd 0 ci4 phi phib phid phidb t4 vcl vch vbl comparator
 Vs5 in5 ci5 DC 0
-Xcmp5 vdda vddd 0 ci5 phi phib phid phidb t5 vcn vcp comparator
+Xcmp5 vdda vddd 0 ci5 phi phib phid phidb t5 vcl vch vbl comparator
 Vs6 in6 ci6 DC 0
-Xcmp6 vdda vddd 0 ci6 phi phib phid phidb t6 vcn vcp comparator
+Xcmp6 vdda vddd 0 ci6 phi phib phid phidb t6 vcl vch vbl comparator
 Vs7 in7 ci7 DC 0
-Xcmp7 vdda vddd 0 ci7 phi phib phid phidb t7 vcn vcp comparator
+Xcmp7 vdda vddd 0 ci7 phi phib phid phidb t7 vcl vch vbl comparator
 Vs8 in8 ci8 DC 0
-Xcmp8 vdda vddd 0 ci8 phi phib phid phidb t8 vcn vcp comparator
+Xcmp8 vdda vddd 0 ci8 phi phib phid phidb t8 vcl vch vbl comparator
 Vs9 in9 ci9 DC 0
-Xcmp9 vdda vddd 0 ci9 phi phib phid phidb t9 vcn vcp comparator
+Xcmp9 vdda vddd 0 ci9 phi phib phid phidb t9 vcl vch vbl comparator
 Vs10 in10 ci10 DC 0
-Xcmp10 vdda vddd 0 ci10 phi phib phid phidb t10 vcn vcp comparator
+Xcmp10 vdda vddd 0 ci10 phi phib phid phidb t10 vcl vch vbl comparator
 Vs11 in11 ci11 DC 0
-Xcmp11 vdda vddd 0 ci11 phi phib phid phidb t11 vcn vcp comparator
+Xcmp11 vdda vddd 0 ci11 phi phib phid phidb t11 vcl vch vbl comparator
 Vs12 in12 ci12 DC 0
-Xcmp12 vdda vddd 0 ci12 phi phib phid phidb t12 vcn vcp comparator
+Xcmp12 vdda vddd 0 ci12 phi phib phid phidb t12 vcl vch vbl comparator
 Vs13 in13 ci13 DC 0
-Xcmp13 vdda vddd 0 ci13 phi phib phid phidb t13 vcn vcp comparator
+Xcmp13 vdda vddd 0 ci13 phi phib phid phidb t13 vcl vch vbl comparator
 Vs14 in14 ci14 DC 0
-Xcmp14 vdda vddd 0 ci14 phi phib phid phidb t14 vcn vcp comparator
+Xcmp14 vdda vddd 0 ci14 phi phib phid phidb t14 vcl vch vbl comparator
 Vs15 in15 ci15 DC 0
-Xcmp15 vdda vddd 0 ci15 phi phib phid phidb t15 vcn vcp comparator
+Xcmp15 vdda vddd 0 ci15 phi phib phid phidb t15 vcl vch vbl comparator
 
 .control
 set num_threads=1

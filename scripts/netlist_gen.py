@@ -150,13 +150,13 @@ def top():
     for leaf in ["ref_bias", "rgc_input", "mirror_array", "comparator", "clock_driver", "encoder", "test_dac"]:
         out.append(f".include {leaf}.sp")
     out += ["", f".subckt rhiqcol vdda vddd vss col iref clk {trim} test {dac} d3 d2 d1 d0", ""]
-    out.append("Xbias vdda vss iref vbp vcn vcp xref dref ibm idac ref_bias")
+    out.append("Xbias vdda vss iref vbp vcn vcp xref dref ibm idac vbl vcl vch ref_bias")
     out.append(f"Xdac vdda vddd vss col x test {dac} iref vbp vcp xref idac test_dac")
     out.append("Xinput vdda vss x x d gn xref dref iref vbp vcp vcn rgc_input")
     out.append(f"Xarray vdda vss x d gn vcn vcp iref ibm {trim} {ins} mirror_array")
     out.append("Xclock vddd vss clk phi phib ck iref phid phidb clock_driver")
     for k in COMPARATORS:
-        out.append(f"Xcmp{k} vdda vddd vss in{k} phi phib phid phidb t{k} vcn vcp comparator")
+        out.append(f"Xcmp{k} vdda vddd vss in{k} phi phib phid phidb t{k} vcl vch vbl comparator")
     out.append(f"Xencoder vddd vss {therm} ck d3 d2 d1 d0 encoder")
     out.append(".ends rhiqcol")
     return "\n".join(out) + "\n"

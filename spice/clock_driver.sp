@@ -23,7 +23,7 @@ XMc1n ck c1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 * and halved the ramp.
 XMks ik iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 iref units, 2 uA
 XMkd ik ik vddd vddd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit as in ref_bias
-XMkm dl ik vddd vddd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA ramp current: phid about 3 ns after the clock edge at ss cold, so the preamplifier has time to move nb
+XMkm dl ik vddd vddd sky130_fd_pr__pfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 uA ramp current: phid about 3.5 ns after the clock edge at ss cold, so the preamplifier has time to move nb
 XMkr dl phib vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sinks the ramp current in reset within 20 mV of ground
 XMd1p d1 dl vddd vddd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest: its gate is the ramp's load, and a weak PMOS trips early
 XMd1n d1 dl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: the ramp sets the delay, not this stage

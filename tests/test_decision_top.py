@@ -54,7 +54,7 @@ class DecisionTop(unittest.TestCase):
         self.assertEqual(shorted, {f"ci{k}": f"in{k}" for k in SENSED})
 
     def test_swapped_nodes_differ(self):
-        text = self.bench_text.replace(" t8 vcn vcp ", " t9 vcn vcp ", 1)
+        text = self.bench_text.replace(" t8 vcl vch ", " t9 vcl vch ", 1)
         self.assertNotEqual(text, self.bench_text)
         calls, _ = bench_top(text)
         self.assertNotEqual(calls, self.product)
