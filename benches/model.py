@@ -10,6 +10,11 @@ at a third trim code in Icarus, and runs the whole circuit on short ramp windows
 conversion, around each of them. threshold_error_lsb is the largest gap, and enob_bits the
 model's ENOB on a near-Nyquist sine. The bench's cell is mirror_array, so the drawn array
 comes extracted from signoff ($SIGNOFF_NETLIST); the other leaves come from spice/.
+
+`model.py params` runs the block runs alone (no input path, no model, no whole circuit)
+and prints the parameters that are rows of the project's own: the trim step, the step at
+the trim's major carry (codes 15 to 16, from a third array run at trim 15), the test DAC's
+gain error and the comparator's offset.
 """
 import os
 import re
@@ -32,6 +37,7 @@ TRIM_MID = 16
 
 # BLOCK RUNS
 TRIM_FIT = 31                   # second trim code of the array runs
+TRIM_CARRY = 15                 # params only: one code under the major carry at 16
 DAC_CODES = (0, 64)             # 0 and 32 uA, inside the array deck's column sweep
 DAC_NOMINAL_UA = 0.5
 COMPARATOR_IDEAL_UA = 15.0      # comparator 8 of comparator_trip.sp
@@ -189,6 +195,16 @@ def trim_step(levels_mid, levels_fit, code=TRIM_FIT):
     return sum(w * m for w, m in zip(weights, moved)) / ((code - TRIM_MID) * sum(w * w for w in weights))
 
 
+def carry_step(levels_mid, levels_carry, levels_fit):
+    """The trim's step from code 15 to 16 (bit 4 on, bits 0 to 3 off) in units of the mean
+    step over codes 16 to 31 (bits 0 to 3): 1 for a trim law that is linear through its
+    major carry, 0 or below for one that is not monotonic there."""
+    mean = trim_step(levels_mid, levels_fit)
+    if mean == 0:
+        raise BenchError(f"trim codes {TRIM_MID} and {TRIM_FIT} give the same thresholds")
+    return trim_step(levels_mid, levels_carry, TRIM_CARRY) / mean
+
+
 def parameters(levels_mid, comparator_offset_ua, step, delays, dac):
     """Model parameters: offset and errors from trim 16, the comparator's offset added."""
     errors = [level - ideal for level, ideal in zip(levels_mid, IDEAL_UA)]
@@ -315,7 +331,7 @@ def model_levels(parameter_file, trim, folder):
 
 
 # BENCH
-def measure_corner(env):
+def measure_corner(env, params_only=False):
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()
@@ -332,15 +348,15 @@ def measure_corner(env):
         return retarget((ROOT / "benches" / name).read_text(), header, netlist, others, top)
 
     array = plain("array.sp")
-    decks = [("array_trim16", pins(array, TRIM_MID)),
-             (f"array_trim{TRIM_FIT}", pins(array, TRIM_FIT).replace("wrdata array.txt", f"wrdata array_trim{TRIM_FIT}.txt")),
-             ("input_step", plain("input_step.sp")),
-             ("comparator_trip", plain("comparator_trip.sp"))]
-    decks[0] = (decks[0][0], decks[0][1].replace("wrdata array.txt", "wrdata array_trim16.txt"))
+    codes = [TRIM_MID, TRIM_FIT] + ([TRIM_CARRY] if params_only else [])
+    decks = [(f"array_trim{code}", pins(array, code).replace("wrdata array.txt", f"wrdata array_trim{code}.txt"))
+             for code in codes]
+    decks += [] if params_only else [("input_step", plain("input_step.sp"))]
+    decks += [("comparator_trip", plain("comparator_trip.sp"))]
     decks += [(f"dac{code}", operating_point(pins(array, TRIM_MID, 1, code), "vin8")) for code in DAC_CODES]
     outputs = run_parallel(folder, decks)
 
-    levels_mid, sweep = array_levels(folder / "array_trim16.txt")
+    levels_mid, sweep = array_levels(folder / f"array_trim{TRIM_MID}.txt")
     levels_fit, _ = array_levels(folder / f"array_trim{TRIM_FIT}.txt")
     try:
         inputs, bits = trip_point.decisions(trip_point.parse_file(str(folder / "comparator_trip.txt")))
@@ -348,8 +364,15 @@ def measure_corner(env):
         raise BenchError(f"comparator_trip: {error}")
     trip = comparator_trip(inputs, bits)
     dac = [equivalent_column_ua(sweep, "in8", printed_current(outputs[f"dac{code}"], "vin8")) for code in DAC_CODES]
-    values = parameters(levels_mid, trip - COMPARATOR_IDEAL_UA, trim_step(levels_mid, levels_fit),
-                        delay_table(outputs["input_step"]), dac)
+    delays = [] if params_only else delay_table(outputs["input_step"])
+    values = parameters(levels_mid, trip - COMPARATOR_IDEAL_UA, trim_step(levels_mid, levels_fit), delays, dac)
+    if params_only:
+        levels_carry, _ = array_levels(folder / f"array_trim{TRIM_CARRY}.txt")
+        return [("trim_step", values["trim_step"][0]),
+                ("trim_carry_step", carry_step(levels_mid, levels_carry, levels_fit)),
+                ("dac_gain_error", values["dac_gain_error"][0]),
+                ("comparator_offset_ua", trip - COMPARATOR_IDEAL_UA),
+                ("offset_ua", values["offset_ua"][0])]
     parameter_file = folder / "rhiqcol_model.params"
     parameter_file.write_text(parameter_text(values, env["SIGNOFF_CORNER"]))
 
@@ -395,13 +418,16 @@ def measure_corner(env):
             ("offset_ua", values["offset_ua"][0])]
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["params"]):
+        print("usage: model.py [params]", file=sys.stderr)
+        return 2
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
         print("model: not set: " + ", ".join(missing), file=sys.stderr)
         return 1
     try:
-        figures = measure_corner({name: os.environ[name] for name in ENVIRONMENT})
+        figures = measure_corner({name: os.environ[name] for name in ENVIRONMENT}, params_only=argv == ["params"])
     except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -411,4 +437,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

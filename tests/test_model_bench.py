@@ -111,6 +111,20 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(bench.trim_step(mid, fit), 1 / 116, places=9)
         self.assertAlmostEqual(bench.trim_step(fit, mid), -1 / 116, places=9)
 
+    def test_carry_step(self):
+        def law(code, bit4_units=16):
+            units = 100 + (bit4_units if code & 16 else 0) + (code & 15)
+            return [level * units / 116 for level in IDEAL]
+        self.assertAlmostEqual(bench.carry_step(law(16), law(15), law(31)), 1.0, places=9)
+        # bit 4 fed by 8 units: code 16 sits 7 steps under code 15
+        self.assertAlmostEqual(bench.carry_step(law(16, 8), law(15, 8), law(31, 8)), -7.0, places=9)
+        # bit 4 fed by 18 units: a carry of 3 steps, not 1
+        self.assertAlmostEqual(bench.carry_step(law(16, 18), law(15, 18), law(31, 18)), 3.0, places=9)
+        # 15 and 16 swapped turn the carry's sign (the mean step is then 16/15 of a unit)
+        self.assertAlmostEqual(bench.carry_step(law(15), law(16), law(31)), -15 / 16, places=9)
+        with self.assertRaises(bench.BenchError):
+            bench.carry_step(law(16), law(15), law(16))
+
     def test_offset_errors_and_dac(self):
         levels = [level + 0.3 for level in IDEAL]
         levels[4] += 0.2
