@@ -455,12 +455,12 @@ Failures met on the way, all schematic runs:
   the spread from 1.04 to 0.66 uA but moves every corner up, and it is not in the
   circuit. The charge on in and nb has to be matched as well, for example by a replica.
 
-Comparator with a matched half (not on main)
---------------------------------------------
+Comparator with a matched half
+------------------------------
 
-The plan's comparator with a reference that matches the input side was built in this
-work and is kept in main's history (commits 1ad3690 to fcda2d9), but main still uses the
-comparator above, with trtol=1. Each half is an NMOS common-source preamplifier with a PMOS
+The plan's comparator with a reference that matches the input side replaces the comparator
+above, and with it trtol=1 leaves the configuration. It was built in commits 1ad3690 to
+fcda2d9 and lands with the slower latch described at the end of this section. Each half is an NMOS common-source preamplifier with a PMOS
 load from a line vbl of its own. While phi is low a switch makes it a diode that takes the
 difference current, so in resets one VGS above ground, at 0.9 to 1.05 V over the corners
 and crossings. The matched half has the same devices, no input current and a 54 fF MIM
@@ -529,9 +529,27 @@ What failed, and why:
   at ss, and trips at -0.01 uA at tt. The ramp at ff, the mismatch samples and the other
   rows were not run with it.
 
-Next steps: this slower latch through the other rows (dnl_mismatch first, since the
-comparator's sigma of 0.10 to 0.135 uA is twice the second circuit's), and a clamp whose leak
-at the reset level stays under 0.02 uA while its knee stays within 0.15 V.
+The slower latch is the one on main. Its own runs (`signoff sim`, schematic comparator with
+the array extracted, default tolerance, commit of this text):
+
+- comparator_trip: trip offset -0.01, +0.01 and -0.01 uA at tt, ss and ff, and within
+  0.01 uA at the four crossings (doc/crossings.rst).
+- The same bench at trtol=1 and at a 20 ps maximum step gives the same decision in all 151
+  conversions at ss. At tt and ff one conversion differs, the one that lies within 0.01 uA
+  of the trip point (15.00 uA at tt, 14.98 uA at ff), and the trip point moves by 0.02 uA.
+- comparator_decision at 1 uA: 5.25 to 5.81 ns at ss, 4.51 to 5.03 ns at tt and 4.43 to
+  4.96 ns at ff. At the ss, 105 C crossing it takes 6.36 ns, over the comparator's own
+  6 ns budget but inside the whole circuit's 8 ns.
+- Thirty mismatch samples (make comparator30): sigma RESULT_SIGMA.
+- The decision bench (whole circuit): 5.25 to 6.03 ns at ss and 4.59 to 5.38 ns at ff.
+- The ramp: 0 code errors at tt, ss and ff, DNL 0.10 LSB.
+- The power bench gives 2.25 mW at tt, against 1.84 mW with the old comparator. The two
+  8 uA preamplifier halves of each comparator draw about 0.43 mW over the fifteen.
+
+The clamps still leave memory after a large step at ss, 105 C (up to 0.8 uA after a
+difference current of -31 or +29 uA, fcda2d9), and the clamp whose leak at the reset level
+stays under 0.02 uA while its knee stays within 0.15 V is not found yet. The input path's
+issue has to find its power elsewhere, since the comparators now take 0.4 mW more.
 
 Benches
 -------
