@@ -617,3 +617,117 @@ The model's ENOB on a 0 to 31 uA sine near Nyquist is 2.57 bits at tt (model, CI
 322af02), because the delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA)
 turns the slope of the sine into an error of several LSB, as the sine bench sees on the
 transistors.
+
+Leaner encoder
+--------------
+
+The encoder registers d[3:0] in four static master-slave flip-flops, each with its own
+two clock inverters, 24 devices a bit and 96 of the encoder's 298. We tried a true
+single-phase clock (TSPC) flip-flop in their place (nine devices and the output inverter,
+no clock inverters) to shorten the whole-circuit runs. It gave no saving, so the encoder
+is unchanged and the other candidates (one clock-phase pair shared by the four
+flip-flops, a C2MOS register) were not built.
+
+Every figure below comes from a 30-conversion slice of benches/ramp.sp: the same ramp
+reaching 33 uA at the 30th written edge (935.25 ns), the transient stopped at 975.25 ns,
+and the header, model library and extracted array written by `signoff sim` for the
+corner. The encoder sits on its own vddd source. These are schematic runs with the array
+extracted, one ngspice thread each, on commit ae2d673 and a shared machine with a load
+of 8 to 13. The same deck took 346 and 315 CPU seconds in two runs, so candidates were
+run in pairs at the same time and judged by ngspice's time point and iteration counts
+(`rusage all`).
+
+.. list-table:: Slice at tt_025C_1v80
+   :header-rows: 1
+
+   * - Encoder
+     - CPU (s)
+     - Analysis (s)
+     - Matrix load (s)
+     - Time points
+     - Iterations
+   * - as committed (pair 1)
+     - 346
+     - 235
+     - 158
+     - 3643
+     - 17540
+   * - TSPC first cut (pair 1)
+     - 352
+     - 243
+     - 166
+     - 3651
+     - 17240
+   * - as committed (pair 2)
+     - 315
+     - 211
+     - 143
+     - 3643
+     - 17540
+   * - none, d[3:0] tied to vss (pair 2)
+     - 239
+     - 164
+     - 113
+     - 3576
+     - 16771
+
+The TSPC encoder gave the same 30 codes as the committed one at tt and left the time
+points where they were. The flip-flops' clock edges fall where the clock driver and the
+latches already hold the step small, so they add no time points. Without any encoder the
+slice took 24% less CPU time, but with only 2% fewer time points. The saving lies in the
+expansion of the kit devices and in the matrix load, which grow with the device count.
+The flip-flops hold a third of the encoder's devices, so even removing them outright
+would save about 8% of the slice, under the 15% we set as the bar. A cheaper encoder has
+to come from fewer devices in the bubble correction and the one-hot to binary logic.
+Note that doc/ci_time.rst's 40% of the transient was the share of the whole encoder, not
+of its flip-flops, and on this slice that share is 22% of the analysis time.
+
+The committed encoder at every corner, from the same slice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU (s)
+     - Clock to output (ns)
+     - Latest b[3:0] after ck (ns)
+     - Encoder supply (uA)
+   * - tt_025C_1v80
+     - 448
+     - 0.65 to 0.71
+     - 5.30
+     - 6.49
+   * - ss_n40C_1v71
+     - 520
+     - 0.82 to 0.93
+     - 6.55
+     - 5.86
+   * - ff_105C_1v89
+     - 404
+     - 0.54 to 0.61
+     - 7.60
+     - 11.31
+
+Clock to output is taken from the clk pin by scripts/output_timing.py. The encoder
+supply is the mean from 210.25 to 960.25 ns. The flip-flops' data settle at least 17 ns
+before the next rising edge at every corner; their own setup time was not measured. The
+TSPC first cut drew 4.55 uA at tt (8.2 uW against 11.7 uW) and its clock to output was
+0.51 to 0.56 ns.
+
+The TSPC cut would also have needed more work before it could go on silicon. It was run
+alone behind the clock driver, with t15 to t1 stepping 5 ns after each rising edge
+through 30 codes and 50 fF on d[3:0]:
+
+- At ss_n40C_1v71 the first cut registered every code, with 0.64 to 0.73 ns clock to
+  output.
+- At ff_105C_1v89 its codes were right, but when the data fell while ck was high, x rose
+  at the falling edge while the evaluation stack was still on. y dipped to 0.93 V, and q,
+  which should have stayed low, floated at 0.49 to 0.56 V through the low phase, about
+  0.4 V under mid-supply.
+  x also drifted up 0.37 V in 6.5 ns while it floated low.
+- A second cut with long stage-one PMOS (0.42/0.5 um) and a keeper on q (0.42/0.3 um)
+  failed at ss: the keeper held q at 0.44 V against the 0.84 um pull-up, and 13 of 30
+  codes were wrong. A third cut with a 1 um keeper was generated but not run.
+
+Not run: the TSPC encoder in the slice at ss and ff, the shared clock pair and the C2MOS
+register, any extracted encoder, mismatch samples, and CI's whole-circuit runs.
