@@ -75,32 +75,44 @@ says schematic array, made here on 2026-12-25.
    * - comparator (trip point)
      - comparator_trip
      - ss, 105 C, 1.71 V
-     - +0.19 uA from its ideal 15 uA
+     - -0.01 uA from its ideal 15 uA
    * -
      -
      - ff, -40 C, 1.71 V
-     - +0.39 uA
+     - +0.01 uA
    * -
      -
      - ss, low RC, -40 C, 1.71 V
-     - +0.59 uA: t goes back and forth between 15.58 and 15.60 uA, which the bench's post
-       refuses as not monotonic, so the figure is the middle of that band
+     - +0.01 uA
    * -
      -
      - ff, high RC, 105 C, 1.89 V
-     - -0.53 uA
+     - -0.01 uA
+   * - comparator (decision at 1 uA)
+     - comparator_decision
+     - ss, 105 C, 1.71 V
+     - 5.78 and 6.36 ns: over the comparator's own 6 ns budget
+   * -
+     -
+     - ff, -40 C, 1.71 V
+     - 3.82 and 4.37 ns
+   * -
+     -
+     - ss, low RC, -40 C, 1.71 V
+     - 5.25 and 5.80 ns
+   * -
+     -
+     - ff, high RC, 105 C, 1.89 V
+     - 4.43 and 4.96 ns
 
-The comparator_trip runs of 2026-12-25 also gave -0.09 uA at tt_025C_1v80, -0.53 uA at
-ff_105C_1v89 and the same band as at the low-RC crossing (+0.59 uA) at ss_n40C_1v71. These
-runs and the RGC and gate-loop ones above are on commit 1d82bf6 of the project's own
-benches, with the extracted array.
+The comparator rows are from the comparator with a matched half (the commit that brings it
+to main, 2026-12-26). At the corners the same benches give -0.01, +0.01 and -0.01 uA at tt,
+ss and ff. The other rows above are on commit 1d82bf6 of the project's own benches, with
+the extracted array.
 
 Not run at the crossings yet: the passives-against-transistors crossings for the input
-step, start-up and headroom benches, the comparator's decision (comparator_decision), the
-clock driver and encoder (decision), and the array bench, which lives in
-signoff/mirror_array.toml and so is not reached through crossings/rhiqcol.toml. The
-project's comparator_trip bench keeps the nominal trip within 0.6 uA at every corner and
-crossing run, at most +0.59 uA at ss and -40 C and -0.53 uA at ff and 105 C, close to a
-reviewer's own bench (+0.75 and -1.05 uA, design review K1). The gate loop's 57 deg at ss,
-105 C is under its own budget. Both stand in signoff/pending (gate_loop_crossing,
-comparator_crossings).
+step, start-up and headroom benches, the clock driver and encoder (decision), and the array
+bench, which lives in signoff/mirror_array.toml and so is not reached through
+crossings/rhiqcol.toml. The gate loop's 57 deg at ss, 105 C is under its own budget, and
+the comparator's 6.36 ns at ss, 105 C is over its own. Both stand in signoff/pending
+(gate_loop_crossing, comparator_crossings).
