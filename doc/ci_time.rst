@@ -98,14 +98,14 @@ at every one of the 170 conversions with KLU as without it:
      - 14.3
      - 0 of 170
    * - ss_n40C_1v71
-     - RAMP_SS_CPU
+     - 25.1
      - 15.8
-     - RAMP_SS_DIFF of 170
+     - 0 of 170
 
-Both pairs ran at the same time on a loaded machine (eight to thirteen ngspice runs on eight
-cores), so the CPU times carry some of that load, but the two runs of a pair carried the
-same. The time points were the same within 0.1% (12,336 and 12,324 at tt), so KLU saves
-its time in the solves, not by taking other steps. On the 12-conversion slice below it had
+All four ran on a loaded machine (eight to thirteen ngspice runs on eight cores), largely
+at the same time, so their CPU times carry some of that load. The time points were the same
+within 0.1% (12,336 and 12,324 at tt, 13,170 for both at ss), so KLU saves its time in the
+solves, not by taking other steps. On the 12-conversion slice below it had
 saved only 6%, with trtol=1 and the old comparator.
 
 Command benches

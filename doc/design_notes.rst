@@ -540,14 +540,40 @@ the array extracted, default tolerance, commit of this text):
 - comparator_decision at 1 uA: 5.25 to 5.81 ns at ss, 4.51 to 5.03 ns at tt and 4.43 to
   4.96 ns at ff. At the ss, 105 C crossing it takes 6.36 ns, over the comparator's own
   6 ns budget but inside the whole circuit's 8 ns.
-- Thirty mismatch samples (make comparator30): sigma RESULT_SIGMA.
+- Thirty mismatch samples (make comparator30): sigma 0.087, 0.040 and 0.102 uA at tt, ss
+  and ff, means -0.03, -0.01 and -0.05 uA, every sample with a trip point.
+- Gain before the latch, read from a copy of the ss comparator_trip deck with the internal
+  nodes saved (default tolerance), at the rising edge of phid:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 30 35 35
+
+     * - Input less trip
+       - nb - nbr
+       - on - op
+     * - -0.2 uA
+       - -92 mV
+       - +257 mV
+     * - 0
+       - -4 mV
+       - +16 mV
+     * - +0.2 uA
+       - +79 mV
+       - -273 mV
+     * - +0.4 uA
+       - +151 mV
+       - -461 mV
+
 - The decision bench (whole circuit): 5.25 to 6.03 ns at ss and 4.59 to 5.38 ns at ff.
 - The ramp: 0 code errors at tt, ss and ff, DNL 0.10 LSB.
 - The power bench gives 2.25 mW at tt, against 1.84 mW with the old comparator. The two
   8 uA preamplifier halves of each comparator draw about 0.43 mW over the fifteen.
 
-The clamps still leave memory after a large step at ss, 105 C (up to 0.8 uA after a
-difference current of -31 or +29 uA, fcda2d9), and the clamp whose leak at the reset level
+The clamps still leave memory after a large step. Two conversions at a difference current
+of -31 to +29 uA move the next trip by +0.55 to -0.75 uA at ss, 105 C, 1.71 V and by +0.35
+to -0.15 uA at ff, 105 C (comparator 8 alone, schematic, a scratch bench of the design
+review's kind). The clamp whose leak at the reset level
 stays under 0.02 uA while its knee stays within 0.15 V is not found yet. The input path's
 issue has to find its power elsewhere, since the comparators now take 0.4 mW more.
 
