@@ -36,9 +36,13 @@ tests: test-measure test-rtl
 test-measure:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
+# the clock gate's functional model, read from the kit as a library
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_LIBRARY := -DFUNCTIONAL -DUNIT_DELAY= -l $(CELL_MODELS)/primitives.v -l $(CELL_MODELS)/sky130_fd_sc_hd.v
+
 test-rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/sequencer_tb.vvp rtl/rhiqcol_sequencer.sv tests/sequencer_tb.sv
+	iverilog -g2012 -Wall $(CELL_LIBRARY) -o build/rtl/sequencer_tb.vvp rtl/rhiqcol_sequencer.sv tests/sequencer_tb.sv
 	vvp -n build/rtl/sequencer_tb.vvp | tee build/rtl/sequencer_tb.log
 	grep -q '^failures = 0$$' build/rtl/sequencer_tb.log
 

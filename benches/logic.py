@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = "rtl/rhiqcol_sequencer.sv"
 MODEL = "model/rhiqcol_model.sv"
 CASE_FOLDER = "tests/cases/logic"
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")    # the clock gate's functional model
 
 # CASES: parameter file, how test mode ends, trim code
 CASES = (
@@ -51,7 +53,12 @@ def run(command, folder):
 def compile_bench(name, folder):
     program = folder / f"logic_{name}.vvp"
     sources = [str(ROOT / source) for source in BENCHES[name]["sources"]]
-    output = run(["iverilog", "-g2012", "-Wall", "-o", str(program)] + sources, folder)
+    library = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+    for cell_file in CELL_FILES:
+        if not (CELL_MODELS / cell_file).is_file():
+            raise BenchError(f"{CELL_MODELS / cell_file} is missing (set PDK_ROOT)")
+        library += ["-l", str(CELL_MODELS / cell_file)]
+    output = run(["iverilog", "-g2012", "-Wall", "-o", str(program)] + library + sources, folder)
     if output.strip():
         raise BenchError("iverilog: " + output.strip().splitlines()[0])
     return program

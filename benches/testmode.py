@@ -51,6 +51,8 @@ LEAF_INCLUDE = re.compile(r"^\s*\.inc(lude)?\s", re.IGNORECASE)
 TOP_FILE = "rhiqcol_top.spice"
 LEAVES_FILE = "other_leaves.spice"  # the leaves that $SIGNOFF_NETLIST (mirror_array) does not hold
 VVP_FILE = "rhiqcol_sequencer.vvp"
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")    # the clock gate's functional model
 
 
 class BenchError(Exception):
@@ -360,8 +362,14 @@ def run():
             raise BenchError(f"{needed} is missing (run from the project root)")
 
     # ngspice lowers the case of model strings, so the .vvp is named relative to the run folder
+    library = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+    for cell_file in CELL_FILES:
+        if not (CELL_MODELS / cell_file).is_file():
+            raise BenchError(f"{CELL_MODELS / cell_file} is missing (set PDK_ROOT)")
+        library += ["-l", str(CELL_MODELS / cell_file)]
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(folder / VVP_FILE), str(root / "rtl/rhiqcol_sequencer.sv")],
+        ["iverilog", "-g2012", "-o", str(folder / VVP_FILE)] + library
+        + [str(root / "rtl/rhiqcol_sequencer.sv")],
         stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed: " + compiled.stderr.strip())

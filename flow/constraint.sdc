@@ -14,10 +14,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.03 [all_outputs]
 
 # code[3:0] comes from the encoder's flip-flops on the same clock, behind the clock
-# driver's two stages. Both bounds are assumed, not simulated. The 0.3 ns minimum sits
-# under this block's own clock tree latency, so the flow must add hold delay.
-set_input_delay -clock clk -max 3.0 [get_ports {code[*]}]
-set_input_delay -clock clk -min 0.3 [get_ports {code[*]}]
+# driver's two stages. The bounds are the encoder's simulated clock to output from the
+# quantizer's clk pin, the latest at ss_n40C_1v71 and the earliest at ff_105C_1v89. The
+# driver's delay is inside them, so with clk taken from that pin no insertion difference is
+# added. This block's own clock tree, the clock gate included, is propagated on the
+# capture side, so the hold check counts its latency and the flow adds delay where needed.
+set_input_delay -clock clk -max 0.93 [get_ports {code[*]}]
+set_input_delay -clock clk -min 0.54 [get_ports {code[*]}]
 
 set tester_inputs [get_ports {rst_n start}]
 set_input_delay -clock clk -max 5.0 $tester_inputs

@@ -34,8 +34,19 @@ module rhiqcol_sequencer (
     assign probe = count - 7'(LATENCY - 1);
     assign probe_valid = count >= 7'(LATENCY - 1);
 
+    // CLOCK GATE
+    // The registers are clocked only from the edge that sees start to the edge that leaves
+    // the hold. Each edge removed would have found them idle with start low or holding with
+    // start high, where no register changes, so the ports behave as with a free clock.
+    logic run;
+    logic gated_clk;
+
+    assign run = (state == IDLE) ? start : (state == HOLD) ? !start : 1'b1;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(run), .GCLK(gated_clk));
+
     // STATE MACHINE
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             count <= '0;
