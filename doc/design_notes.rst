@@ -570,6 +570,15 @@ the array extracted, default tolerance, commit of this text):
 - The power bench gives 2.25 mW at tt, against 1.84 mW with the old comparator. The two
   8 uA preamplifier halves of each comparator draw about 0.43 mW over the fifteen.
 
+One whole-circuit run lost an output bit. In mismatch sample 1 of the tt ramp with the
+Sparse solver, d2 fell about 3.8 ns after the rising clock edge, while ck was high, so the
+conversion at 13.34 uA read 2 instead of 6. That is the time at which the latches fire and
+t8 of that sample flips. The same deck with KLU gave the right code at every conversion,
+and a rerun with Sparse up to that conversion with the encoder's flip-flop nodes saved did
+not repeat it. In the rerun b2, ckb and cki ring by up to 0.1 V for about 3 ns after their
+edges, which is the trapezoidal rule's ringing, and the flip-flop's master stayed closed.
+The cause is not found, so the case stands in signoff/pending (output_bit_glitch).
+
 The clamps still leave memory after a large step. Two conversions at a difference current
 of -31 to +29 uA move the next trip by +0.55 to -0.75 uA at ss, 105 C, 1.71 V and by +0.35
 to -0.15 uA at ff, 105 C (comparator 8 alone, schematic, a scratch bench of the design
