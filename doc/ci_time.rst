@@ -102,7 +102,12 @@ at every one of the 170 conversions with KLU as without it:
      - 15.8
      - 0 of 170
 
-All four ran on a loaded machine (eight to thirteen ngspice runs on eight cores), largely
+The tt mismatch samples 2 and 3 also gave the same code at every conversion with both
+solvers. In sample 1 one conversion differs: Sparse lost an output bit there and KLU did
+not (design notes, Comparator with a matched half). With KLU the nine tt runs of the
+mismatch row took 14.0 to 15.3 CPU-minutes each.
+
+All four corner runs ran on a loaded machine (eight to thirteen ngspice runs on eight cores), largely
 at the same time, so their CPU times carry some of that load. The time points were the same
 within 0.1% (12,336 and 12,324 at tt, 13,170 for both at ss), so KLU saves its time in the
 solves, not by taking other steps. On the 12-conversion slice below it had
