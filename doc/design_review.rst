@@ -614,7 +614,7 @@ The input path's time budget (doc/input_budget.rst) proposes a design point on p
 = 24 uA, copies at W/L = 7/4, a class-AB gate-line driver, cascoded sources at x and
 preamplifier halves at 4 uA. One reviewer read the specification, the plan and that note
 alone, ran nothing and worked by hand. The point does not yet meet its budgets. Nothing of
-it is built, and the next design point must answer R1 to R13 before it is simulated.
+it is built, and the next design point must answer P1 to P13 before it is simulated.
 
 .. list-table::
    :header-rows: 1
@@ -625,17 +625,17 @@ it is built, and the next design point must answer R1 to R13 before it is simula
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - P1
      - Thresholds are absolute currents, so the copies' VT mismatch goes as sqrt(I)/L and
        does not fall with the smaller 7/4 copy. At I_B = 24 uA the copy sigma rises 1.67
        times at threshold 1 and 1.2 times at threshold 15, and the cancel legs at three times
-       the width only by sqrt(3). The worst DNL sample is estimated at 0.57 to 0.62 LSB. The
-       note also quoted 0.40 LSB as the baseline where the plan says 0.4985.
+       the width only by sqrt(3). The worst DNL sample is estimated at 0.57 to 0.62
+       LSB from the second circuit's 0.4985 (0.40 with the matched-half comparator).
      - blocks dnl_mismatch
      - cancel legs and the standing leg at about nine times the area, longer copies traded
        openly against their transit frequency, a mismatch table at 24 uA
      - dnl_mismatch, array mismatch samples
-   * - R2
+   * - P2
      - The copy's Vov of 0.474 V at 56 uA sits exactly at W3's limit, with the reset level
        guaranteed only to 0.85 V. Trim 31, the ramp's top and the gate loop's 40 uA (64 uA of
        master current, Vov 0.507 V) go past it, and the copy's cascode is not resized.
@@ -643,7 +643,7 @@ it is built, and the next design point must answer R1 to R13 before it is simula
      - budget the stack at 64 uA (10/4 gives 0.424 V there), or a wider cascode with the
        reset at 0.9 V or more at every corner
      - DC stack sweep to 64 uA at ss, 105 C, 1.71 V; conversion_ramp; trim
-   * - R3
+   * - P3
      - With L fixed the transit frequency at I_min rises 2.07 times, not 3.6, so the loop's
        time constant is about 4.6 ns. Slewing is 3.7 to 4.4 ns scaled from the measured swing
        and the device part of the gate line. Settling to 0.5 uA takes about 4 time constants,
@@ -652,7 +652,7 @@ it is built, and the next design point must answer R1 to R13 before it is simula
      - rebuild the estimate from the measured 20.1 and 22.1 ns at I_B = 24 uA with the slew
        and transit-frequency changes, ss apart
      - input_settling, conversion_random
-   * - R4
+   * - P4
      - Small steps and the final settling see only the class-AB driver's standing current, a
        quarter of today's, so its gm is a half to a quarter and the loop is slower where gn
        dominates. The 0.92 ns spread was measured with the 120 uA OTA, and the note's delay
@@ -661,7 +661,7 @@ it is built, and the next design point must answer R1 to R13 before it is simula
      - size the driver's standing gm for the crossover, name the dominant node, refit the law
        at 24 uA
      - input_delay_spread, conversion_sine
-   * - R5
+   * - P5
      - A push-pull output with a set quiescent current stacks VSG + VGS + Vsat, about 1.98 V
        at ss, -40 C against 1.71 V, so the quiescent current collapses there and rises
        several times at ff, 105 C, 1.89 V.
@@ -669,21 +669,21 @@ it is built, and the next design point must answer R1 to R13 before it is simula
      - an adaptive-tail OTA or a class-AB stage without the stack, quiescent current reported
        at every corner and crossing
      - gate_loop at the crossings
-   * - R6
+   * - P6
      - The gate loop's row is at 24 and 64 uA of master current. At equal driver gm the
        smaller gate line raises the crossover 1.43 times and the margin falls to about 53
        degrees, from 62.5 at ss today.
      - blocks gate_loop_margin
      - design for 60 degrees at 64 uA at ff, -40 C first
      - gate_loop at 0 and 40 uA, every corner
-   * - R7
+   * - P7
      - A 12 uA termination feed cannot take the full-scale imbalance of up to 32 uA while gn
        slews, so the diode cuts off on one edge and d slews, the master's cascode leaves
        saturation, and on the other edge d's swing eats into M1's 0.41 V.
      - settling, M1 saturation
      - keep the feed at 40 uA or more (+0.05 mW), or a driver boost that covers d
      - input_step, d and the master cascode probed
-   * - R8
+   * - P8
      - M1's current is misstated. With the extra current on x it carries 56 to 88 uA, and its
        gate falls about 11 mV at ss, -40 C. With the extra current off x it carries 24 to 56
        uA, the column's time constant grows to 3.5 ns and x's full-scale step to about 44 mV
@@ -691,7 +691,7 @@ it is built, and the next design point must answer R1 to R13 before it is simula
      - settling, column_swing
      - choose one option and keep M1 at 40 uA or more at zero input
      - input_step, colswing, headroom
-   * - R9
+   * - P9
      - Cascoding the sources at x leaves 0.35 V for two PMOS devices, and the standing leg,
        not scaled to 24 uA, needs about 0.2 V alone at ss cold. Taking the extra current off
        x leaves the 24 uA leg's 150 kohm, 0.16 uA of drift on its own.
@@ -699,14 +699,14 @@ it is built, and the next design point must answer R1 to R13 before it is simula
      - feed I_B at d through a cascoded source (0.76 V there at 1.71 V), or a stack at x that
        fits 0.35 V at ss, -40 C
      - input_step drift at tt and ss, 105 C
-   * - R10
+   * - P10
      - The common offset grows with I_B: the master's and the standing leg's share rise to
        about 0.15 uA (1 sigma), and their drift over the corners triples.
      - common-offset budget, trim_full_scale
      - carry the I_B share into the common-offset change, standing leg and bias master
        matched to the cancel legs
      - common offset in the mismatch samples, trim
-   * - R11
+   * - P11
      - A 4 uA preamplifier and the larger leg cascodes on in[k] cut the latch's starting
        imbalance, raise the current-referred offset and slow the reset, and the matched half
        must follow the new capacitance (0.01 to 0.04 uA per fF).
@@ -714,16 +714,16 @@ it is built, and the next design point must answer R1 to R13 before it is simula
      - keep 8 uA per half until the imbalance and sigma are rerun, and size the matched half
        to the extracted in[k]
      - comparator_trip, comparator30, decision_time
-   * - R12
+   * - P12
      - A class-AB or adaptive-bias driver is self-biased, and on power-up or test exit each
        leg still sources up to 56.75 uA against the +34 uA clamp.
      - start-up
      - a start-up case for the new driver (supply ramp at ss, -40 C and ff, 105 C, late iref)
        and the invalid-conversion count after test exit rederived
      - startup, testmode
-   * - R13
-     - The 2.17 mW rests on the least certain saving (R11); without it the point reads 2.39
-       mW, over the 2.3 mW budget, and R7 adds 0.065 mW.
+   * - P13
+     - The 2.17 mW rests on the least certain saving (P11); without it the point reads 2.39
+       mW, over the 2.3 mW budget, and P7 adds 0.065 mW.
      - power budget
      - carry the point at 2.39 mW and name 0.1 mW of real savings
      - power

@@ -4,9 +4,11 @@ Input path time budget
 A new column current must reach every comparator input within 20 ns, to 0.25 LSB
 (0.5 uA), whatever the previous pixel was. This note splits that time between the stages
 of the input path, for the circuit as it stands and for the design point we propose to
-build next. Nothing in the proposed column has been simulated yet. Its figures follow
-from today's measured ones through the scaling laws given below each table, so they are
-estimates to be checked by input_step, gate_loop and the power bench.
+build next. Nothing in the proposed column has been simulated. Its figures follow from
+today's measured ones through the scaling laws below, and a review of this note (design
+review, P1 to P13) found that several of those laws do not hold, so the point does not
+yet meet its budgets and is not built. The section at the end lists what the next point
+must change.
 
 Today's figures are from the CI run of commit 322af02 and the design review's runs at
 commit a32717d (input_step, schematic with the array extracted). The power figures are
@@ -131,7 +133,8 @@ Power at tt
      - about 2.17 mW
      - -0.08 mW
 
-This meets the 2.3 mW budget by 0.13 mW on paper. The sequencer's clock is stopped
+This would meet the 2.3 mW budget by 0.13 mW, but only with the least certain saving (the
+preamplifier), and without it the point reads 2.39 mW (design review, P13). The sequencer's clock is stopped
 outside test mode, and the flow's own estimate puts its idle share near 8 uW (doc/
 sequencer_flow.rst).
 
@@ -150,3 +153,22 @@ Risks
   back. It is the least certain saving, and without it the total is about 2.39 mW.
 - The input path's common offset under mismatch (about 1.25 uA, design review I2) is not
   addressed by this point and needs its own change and row.
+
+After the review
+----------------
+
+The review's corrections change the estimates as follows, and the next point starts from
+them.
+
+- Settling is about 22 ns at tt and 24 ns at ss, not 18 ns. The transit frequency at the
+  lowest current rises about 2 times with I_B = 24 uA and fixed L, not 3.6 times, and
+  settling to 0.5 uA takes about four loop time constants (P3).
+- The class-AB driver's small-signal gm comes from its standing current only, and its
+  output stack does not fit 1.71 V at ss, -40 C (P4, P5). An adaptive-tail OTA is the
+  plan's other option.
+- Threshold mismatch does not fall with a smaller copy, because the thresholds are
+  absolute currents, so DNL under mismatch grows with I_B (P1, P10).
+- The stack under in[k] must hold up to 64 uA of master current, which leaves today's
+  10/4 copy at 1.26 times today's Vov (P2).
+- The termination feed must stay above the full-scale imbalance, and M1's current and the
+  sources at x must be settled together (P7 to P9).
