@@ -126,3 +126,33 @@ fifteen gaps are left in the run folder (rhiqcol_model.params, model_summary.txt
 The trim law is taken at 16 and 31 and checked at 8, so a trim bit whose feed is not twice
 the one below it shows up as a gap. The planted fault tests/faults/trim_bit4_feed_half.patch
 draws bit 4's feed with 8 units in both the schematic and the layout, which LVS cannot see.
+
+The block runs alone
+--------------------
+
+`model.py params` (the bench `model_params`) runs the same block runs without the input
+step, the model and the whole circuit, plus the array at trim 15, and prints the figures
+that are rows of the project's own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Row
+     - Figure
+     - Limit
+   * - trim_step
+     - s from trim 16 and 31
+     - 0.0078 to 0.0095, the trim law's 1/116 within 10%
+   * - trim_carry
+     - the step from trim 15 to 16 in units of s
+     - 0.5 to 1.5 steps
+   * - (no row)
+     - dac_gain_error, comparator_offset_ua, offset_ua
+     -
+
+It takes about 2 CPU-minutes a corner with KLU (tt, `signoff sim`), against 15 to 20 for
+the model bench. The trim-feed fault is aimed at trim_carry: on a patched copy the carry
+reads -7.0 steps at tt (0.985 unpatched), since code 16 then carries 8 units fewer than
+code 15. The model bench still sees the fault as a gap at trim 8, but CI no longer reruns
+it at every corner for the fault.
