@@ -112,28 +112,33 @@ def operating_point(text, probe):
     return control.sub(f"op\nprint i({probe})", text)
 
 
-def run_parallel(folder, decks):
-    """Runs (name, text) decks at once, one ngspice each, and returns their outputs."""
-    processes = []
-    for name, text in decks:
-        (folder / f"{name}.sp").write_text(text)
-        log = open(folder / f"{name}.log", "w")
-        processes.append((name, log, subprocess.Popen(
-            ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-            stdout=log, stderr=subprocess.STDOUT)))
+def run_parallel(folder, decks, jobs=2):
+    """Runs (name, text) decks, at most jobs at a time, one ngspice each, and returns their
+    outputs. A whole-circuit deck holds about 1.9 GB, and signoff runs eight benches at once
+    in 24 GB, so a command bench keeps to one or two runs of its own."""
     outputs, failures = {}, []
-    for name, log, process in processes:
-        code = process.wait()
-        log.close()
-        output = (folder / f"{name}.log").read_text(errors="replace")
-        faults = [line.strip() for line in output.splitlines() if leaf_netlist.LOG_FAULTS.search(line)]
-        if code != 0:
-            failures.append(f"ngspice exited with {code} on {name}.sp")
-        elif faults:
-            failures.append(f"{name}.log: {faults[0]}")
-        outputs[name] = output
-    if failures:
-        raise BenchError("; ".join(failures))
+    pending = list(decks)
+    while pending:
+        batch, pending = pending[:jobs], pending[jobs:]
+        processes = []
+        for name, text in batch:
+            (folder / f"{name}.sp").write_text(text)
+            log = open(folder / f"{name}.log", "w")
+            processes.append((name, log, subprocess.Popen(
+                ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                stdout=log, stderr=subprocess.STDOUT)))
+        for name, log, process in processes:
+            code = process.wait()
+            log.close()
+            output = (folder / f"{name}.log").read_text(errors="replace")
+            faults = [line.strip() for line in output.splitlines() if leaf_netlist.LOG_FAULTS.search(line)]
+            if code != 0:
+                failures.append(f"ngspice exited with {code} on {name}.sp")
+            elif faults:
+                failures.append(f"{name}.log: {faults[0]}")
+            outputs[name] = output
+        if failures:
+            raise BenchError("; ".join(failures))
     return outputs
 
 
@@ -383,8 +388,7 @@ def measure_corner(env, params_only=False):
     except model_sim.ModelError as error:
         raise BenchError(f"model: {error}")
 
-    # Three decks of five windows at once, each with its own warm-up, to shorten the bench's
-    # wall time; the planted fault reruns it at every corner at the end of CI
+    # Three decks of five windows, each with its own warm-up, one after the other
     parts = [list(range(start, min(start + WINDOWS_PER_DECK, LEVELS))) for start in range(0, LEVELS, WINDOWS_PER_DECK)]
     decks, schedules = [], []
     for number, ks in enumerate(parts, start=1):
@@ -392,7 +396,7 @@ def measure_corner(env, params_only=False):
         decks.append((f"windows_{number}", window_deck(header, netlist, others, top, TRIM_CHECK, points, stop,
                                                        f"windows_{number}")))
         schedules.append((windows, ks))
-    run_parallel(folder, decks)
+    run_parallel(folder, decks, jobs=1)
     transistor = []
     for (name, _), (windows, ks) in zip(decks, schedules):
         transistor += window_levels(folder / f"{name}.txt", windows, [model[k] for k in ks], ks[0] + 1,

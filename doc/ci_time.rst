@@ -218,6 +218,20 @@ trim-feed fault's three model runs took 69 instead of 53, because with the shiel
 they now go through all their windows before they fail. The planted faults run after every
 row, and the model fault's three runs of about 20 minutes each set the end of the run.
 
+Memory
+------
+
+A whole-circuit deck holds about 1.9 GB in ngspice (the same with KLU and Sparse, ramp
+deck at tt after its operating point), mostly the expanded kit devices. The first CI run
+of the matched-half comparator (commit 9f80486) ran its command benches' own decks in
+parallel on top of signoff's eight jobs: the trim bench three trimmed decks at once at each
+corner, the model bench three window decks at once, the test-mode bench two decks. Up to
+twenty ngspice runs were alive together, the machine's 24 GB ran out, and the kernel
+killed four of them, so trim at ss, the test-mode bench and the model bench at ss gave no
+figure. The trim bench now runs its decks one after the other, the model bench its block
+runs two at a time and its window decks one at a time, and only the test-mode bench, the
+longest of CI, keeps its two decks at once, so at most nine whole-circuit runs are alive.
+
 Stopped run of 4317a67
 ----------------------
 

@@ -99,7 +99,7 @@ Parameters from the block runs
 
 benches/model.py (the bench `model`) sets the parameters at the corner signoff gives it,
 with the mirror array extracted and the other blocks as schematics. The block runs are
-decks of the project's own benches, run at once:
+decks of the project's own benches, run two at a time:
 
 - the array's DC sweep (benches/array.sp) at trim 16 and trim 31. The fifteen thresholds at
   trim 16, less (2k - 1) uA, give the offset (their mean) and e_k (the rest). The trim step s
