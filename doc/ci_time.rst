@@ -9,6 +9,14 @@ or mismatch sample). Runs of a planted fault are marked.
 
 .. include:: ci_time_table.rst
 
+The CI run of commit bdf5810 (the table above) took 77 minutes of wall time and 516
+CPU-minutes, 506 of them in ngspice, on this session's 8-core machine. A whole-circuit ramp
+took 14 to 17 CPU-minutes, against 34 to 41 with trtol=1, Sparse and the second circuit's
+comparator on the same machine. The test-mode bench's d_cosim deck is now the longest
+single run (about 35 CPU-minutes) and ends the run. The trim-feed fault costs 7 CPU-minutes
+on the model_params bench instead of 69 on the model bench. The target of 60 minutes and
+350 CPU-minutes is not met: the eleven ramps alone take 182 CPU-minutes.
+
 Maximum time step
 -----------------
 

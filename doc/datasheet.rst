@@ -120,9 +120,9 @@ trim takes out within its range.
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI run of commit 322af02 (``signoff run`` on
+Every figure below is from the CI run of commit bdf5810 (``signoff run`` on
 signoff/rhiqcol.toml and signoff/mirror_array.toml), whose circuit is that of this commit,
-with the shielded mirror array.
+with the matched-half comparator, the default tolerance and the KLU solver.
 In every whole-circuit row the mirror array is simulated extracted from its layout
 (capacitance only) and the other blocks are schematics, marked "schematic, array
 extracted". The array's own row is wholly extracted. The rows marked stretch gate nothing.
@@ -145,7 +145,7 @@ judge the model alone (model_enob), and say so in their view.
    * - conversion_typical
      - 0 code errors, typical
      - ramp
-     - 0 of 170, DNL 0.10 LSB, threshold error 0.24 LSB
+     - 0 of 170, DNL 0.10 LSB
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -154,10 +154,10 @@ judge the model alone (model_enob), and say so in their view.
      - 0 code errors
      - ramp
      - 0
-     - 8, threshold error 0.51 LSB
+     - 0, DNL 0.10 LSB
      - 0
      - schematic, array extracted
-     - not met at ss, open
+     - met
    * - no_missing_codes
      - 0 codes
      - ramp
@@ -169,15 +169,15 @@ judge the model alone (model_enob), and say so in their view.
    * - conversion_sine
      - 0 code errors
      - sine
-     - 7, aperture 9.9 ns
-     - 39
-     - 22, one missing code
+     - 14, aperture 9.9 ns
+     - 8
+     - 37, one missing code
      - schematic, array extracted
      - not met, open
    * - dnl_mismatch
      - 0.5 LSB, 8 fixed-seed mismatch samples
      - ramp
-     - 0.20 to 0.50 LSB (0.4985 at sample 2)
+     - 0.10 to 0.40 LSB (0.40 at sample 3)
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -185,23 +185,23 @@ judge the model alone (model_enob), and say so in their view.
    * - decision_time
      - 8 ns at 0.5 LSB overdrive
      - decision
-     - comparators 8 and 15 2.95 to 3.27 ns, comparator 1 3.16 ns above its threshold but stays high below it, no figure
-     - comparator 15 3.88 and 4.05 ns, comparators 1 and 8 never toggle
-     - comparator 15 1.51 and 1.96 ns, comparators 1 and 8 never toggle
+     - comparators 1, 8 and 15 4.52 to 5.30 ns
+     - 5.25 to 6.03 ns
+     - 4.59 to 5.38 ns
      - schematic, array extracted
-     - not met, open
+     - met
    * - column_swing
      - 50 mV
      - colswing
-     - 5.4 mV
-     - 9.1 mV
-     - 2.7 mV
+     - 8.5 mV
+     - 10.8 mV
+     - 7.1 mV
      - schematic, array extracted
      - met
    * - power
      - 2.5 mW, typical, mid-scale
      - power
-     - 1.84 mW
+     - 2.25 mW
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -217,9 +217,9 @@ judge the model alone (model_enob), and say so in their view.
    * - active_diode_stability
      - 45 deg minimum
      - gate_loop
-     - 72.4 deg at 0 uA, 63.5 deg at 40 uA
-     - 72.6, 62.5 deg
-     - 73.5, 66.7 deg
+     - 72.4 deg at 0 uA, 63.6 deg at 40 uA
+     - 72.6, 61.3 deg
+     - 73.6, 68.0 deg
      - schematic, array extracted
      - met
    * - dac_master_stability
@@ -241,15 +241,15 @@ judge the model alone (model_enob), and say so in their view.
    * - trim_full_scale
      - 0.75 LSB after trim, at -40, 25 and 105 C
      - trim
-     - 0.05 to 0.15 LSB (0.15 at -40 C)
-     - 0.05 to 0.25 LSB (0.25 at -40 C)
-     - 0.05 LSB at each temperature
+     - 0.40 LSB (0.15 at the best code)
+     - 0.40 LSB (0.15 at the best code)
+     - 0.51 LSB (0.25 at the best code)
      - schematic, array extracted
      - met
    * - sequencer_thresholds
      - 0.5 LSB, typical
      - testmode
-     - 0.27 LSB, 0 invalid conversions after exit
+     - 0.27 LSB, 0 invalid conversions after exit, sequencer with its clock gate
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -257,23 +257,23 @@ judge the model alone (model_enob), and say so in their view.
    * - model_thresholds
      - 0.2 LSB
      - model
-     - 0.15 LSB
-     - 0.15 LSB
+     - 0.05 LSB
+     - 0.05 LSB
      - 0.05 LSB
      - model against schematic, array extracted
      - met
    * - model_enob (stretch)
      - 3.8 bits minimum
      - model
-     - 2.57 bits
-     - 2.61 bits
-     - 2.47 bits
+     - 2.63 bits
+     - 2.55 bits
+     - 2.73 bits
      - model
      - not met
    * - sine_60msps (stretch)
      - 0 code errors at 60 MS/s
      - sine60
-     - 9 of 100
+     - 26 of 100
      - (typical only)
      - (typical only)
      - schematic, array extracted
@@ -305,7 +305,7 @@ judge the model alone (model_enob), and say so in their view.
    * - logic_slack_slow
      - 0 ns minimum, 5% derate
      - logic_flow
-     - 0.191 ns (slow corner, hold and removal bind)
+     - 0.744 ns (slow corner, with the clock gate)
      - (one run)
      - (one run)
      - routed layout
@@ -313,7 +313,7 @@ judge the model alone (model_enob), and say so in their view.
    * - logic_slack_fast
      - 0 ns minimum, 5% derate
      - logic_flow
-     - 0.190 ns (fast corner)
+     - 0.188 ns (fast corner)
      - (one run)
      - (one run)
      - routed layout
@@ -321,39 +321,39 @@ judge the model alone (model_enob), and say so in their view.
    * - conversion_random (own row)
      - 0 code errors
      - random
-     - 2
-     - 22
-     - 11
+     - 5
+     - 1
+     - 24
      - schematic, array extracted
      - not met, open
    * - input_settling (own row)
      - 20 ns
      - input_step
-     - 32.6 ns
-     - 32.1 ns
+     - 35.6 ns
+     - 33.6 ns
      - 35.6 ns
      - schematic, array extracted
      - not met, open
    * - input_delay_spread (own row)
      - 0.8 ns
      - input_step
-     - 3.73 ns
-     - 3.63 ns
-     - 3.97 ns
+     - 3.87 ns
+     - 4.08 ns
+     - 3.79 ns
      - schematic, array extracted
      - not met, open
    * - gate_loop_margin (own row)
      - 60 deg minimum
      - gate_loop
-     - 63.5 deg (worst of 0 and 40 uA)
-     - 62.5 deg
-     - 66.7 deg
+     - 72.4, 63.6 deg
+     - 72.6, 61.3 deg
+     - 73.6, 68.0 deg
      - schematic, array extracted
      - met
    * - array_dnl (mirror array alone)
      - 0.5 LSB, 8 fixed-seed mismatch samples
      - array
-     - 0.18 to 0.41 LSB (shielded drawing; its device order, and so its mismatch draws, changed)
+     - 0.15 to 0.39 LSB
      - (typical only)
      - (typical only)
      - extracted
@@ -366,7 +366,7 @@ Transfer curve and DNL
 ----------------------
 
 The transfer curve and DNL below come from the ramp bench at tt_025C_1v80 in the CI run of
-commit 322af02, with the mirror array extracted from build/layout/mirror_array.gds (``make
+commit bdf5810, with the mirror array extracted from build/layout/mirror_array.gds (``make
 layout``) and the other blocks schematic, nominal devices and trim 16. The plots are drawn
 by scripts/plot_ramp.py (``make datasheet-plots DS_RAMP=...`` on that run's folder; ``make
 datasheet-runs`` makes a run of its own, ds_ramp).
@@ -374,12 +374,12 @@ datasheet-runs`` makes a run of its own, ds_ramp).
 The ramp runs from -0.9 to 33 uA in 170 conversions of 0.2 uA (0.1 LSB), so a threshold is
 resolved to 0.1 LSB and the DNL comes in steps of 0.1 LSB. The run converted all 170 inputs
 with no code error and no missing code. The largest DNL is 0.10 LSB and the largest
-threshold error 0.24 LSB.
+threshold error 0.14 LSB.
 
 .. figure:: transfer_tt.png
    :width: 70%
 
-   Transfer curve at tt_025C_1v80 (ramp bench, array extracted, CI run of 322af02).
+   Transfer curve at tt_025C_1v80 (ramp bench, array extracted, CI run of bdf5810).
 
 .. figure:: dnl_tt.png
    :width: 70%
@@ -400,13 +400,13 @@ k    Ideal (uA)    Simulated (uA)    Error (LSB)
 9    17.0          17.05             +0.03
 10   19.0          19.06             +0.03
 11   21.0          21.06             +0.03
-12   23.0          23.07             +0.04
+12   23.0          23.27             +0.14
 13   25.0          25.28             +0.14
 14   27.0          27.28             +0.14
-15   29.0          29.49             +0.24
+15   29.0          29.29             +0.14
 ===  ============  ================  ===========
 
-The zero-scale error is thus +0.00 LSB and the full-scale error +0.24 LSB at trim 16 on
+The zero-scale error is thus +0.00 LSB and the full-scale error +0.14 LSB at trim 16 on
 nominal devices. With mismatch the offset common to all thresholds reaches about 1 LSB in
 the CI run's eight samples, which the trim takes out only as far as it is a gain error.
 
@@ -418,8 +418,8 @@ code on the next rising edge. The code of the conversion sampled at rising edge 
 therefore on d[3:0] from just after rising edge n + 1 until just after edge n + 2, one clock
 period of latency.
 
-In the ramp run above (CI run of 322af02, tt_025C_1v80, 50 fF on each output) every one of the 26
-transitions of d[3:0] came 0.64 to 0.69 ns after the rising edge of clk, both taken at half
+In the ramp run above (CI run of bdf5810, tt_025C_1v80, 50 fF on each output) every one of the 26
+transitions of d[3:0] came 0.65 to 0.71 ns after the rising edge of clk, both taken at half
 the supply at the pins (scripts/output_timing.py). The outputs then hold for the rest of the
 period. A receiver clocked by the same clk can take d on the next rising edge if its hold
 time, with its clock skew, stays under 0.64 ns, and otherwise on the falling edge, which
@@ -466,10 +466,10 @@ flip-flops register on the one after.
    :width: 100%
 
    A whole sequence (top) and the first two entries shifted out on tdo (bottom), from the
-   testmode bench at tt_025C_1v80 (CI run of 322af02, array extracted, trim 16, 32 uA on the
+   testmode bench at tt_025C_1v80 (CI run of bdf5810, array extracted, trim 16, 32 uA on the
    column), drawn by scripts/plot_testmode.py. Levels are read at half the supply.
 
-The drawing comes from the testmode bench in the CI run of commit 322af02. That bench runs the
+The drawing comes from the testmode bench in the CI run of commit bdf5810. That bench runs the
 sequencer RTL in Icarus through d_cosim around the whole circuit (mirror array extracted,
 other blocks schematic), with 0.1 ns input delay, 0.35 ns clock to output and 0.5 ns
 output edges in the bridges and 1 kohm in series with every driven pin. It compares each
@@ -584,33 +584,24 @@ Limits not met yet
 The rows below are open. Each stands in the project's pending list with its best figure
 and the attempts made on it, and each limits how the quantizer can be used today.
 
-- Input settling. After a full-scale column step the comparator inputs take 31.6 to
-  36.1 ns to settle within 0.25 LSB at the three corners, against 20 ns. A column current
-  that changes by more than about 18 uA from one conversion to the next can be converted
-  one code towards the previous value (random bench, 5 to 18 errors in 100). The gate
-  loop that drives the mirror's gate line is too slow at low master current, and the fix
-  proposed in the design review (a larger standing bias with a simpler amplifier) is not
-  built.
+- Input settling. After a full-scale column step the comparator inputs take 33.6 to 35.6 ns
+  to settle within 0.25 LSB at the three corners, against 20 ns. A column current that
+  changes by more than about 18 uA from one conversion to the next can be converted one
+  code towards the previous value (random bench, tt 5, ss 1, ff 24 errors in 100). The gate loop
+  that drives the mirror's gate line is too slow at low master current. A first design
+  point on paper for a faster input path was reviewed and is not built (doc/input_budget.rst).
 - Delay from the column. The small-step delay from col to the comparator inputs falls
-  from about 10.6 ns at 2 uA to 6.7 ns at 30 uA (tt), a spread of 3.6 to 4.0 ns against
+  from about 10.6 ns at 2 uA to 6.7 ns at 30 uA (tt), a spread of 3.8 to 4.1 ns against
   0.8 ns. The effective sampling instant thus moves with the input, and a sine at 5.2 MHz
-  gives 7 to 39 code errors in 100 conversions. The design review judges this spread out
-  of reach within the power budget with the present master, so the row stays printed as
-  unmet with its best figure (2.35 ns, on an earlier input path).
-- Slow and fast corners. At ss_n40C_1v71 the ramp gives 8 code errors, and in the
-  decision bench comparators 1 and 8 do not toggle with 0.5 LSB overdrive, at ss and at
-  ff. At tt comparator 1 stays high with its input 1 uA under its threshold, so the
-  decision row has no figure at any corner. The comparator's nominal trip point moves
-  from -0.53 uA at ff to +0.59 uA at ss (comparator_trip bench, schematic), and this adds
-  to an input that has not settled at low current. Comparators 8 and 15 decide within
-  3.3 ns at tt and comparator 15 within 4.1 ns at ss.
+  gives 8 to 37 code errors in 100 conversions.
+- Comparator memory. After a difference current of -31 to +29 uA the next trip of a
+  comparator moves by up to 0.75 uA at ss, 105 C and 0.35 uA at ff, 105 C (comparator 8
+  alone, schematic), which adds to the input path's errors after large steps.
 - Offset common to all thresholds. It moves by 0.107 LSB between the corners against a
-  budget of 0.1 LSB. No row prints it.
+  budget of 0.1 LSB (second circuit; not rerun with this comparator). No row prints it.
 - Gate loop at a crossing. At ss devices with 105 C and 1.71 V the gate loop keeps
   57.3 degrees at 40 uA, under its own 60 degree budget, and M1 keeps only 24 mV over
   saturation at full scale. The locked 45 degree row is met.
-- Model agreement. The real-number model's thresholds agree with the transistors' within
-  0.15, 0.15 and 0.05 LSB at trim 8 (tt, ss, ff), against 0.2 LSB. The model's own ENOB
-  near Nyquist is 2.5 to 2.6 bits, under the 3.8-bit stretch goal, because it carries the
-  input path's current-dependent delay.
-- 60 MS/s (stretch). The sine at 60 MS/s gives 9 code errors in 100 at tt.
+- Model. The real-number model's own ENOB near Nyquist is 2.63, 2.55, 2.73 bits (tt, ss, ff), under the 3.8-bit
+  stretch goal, because it carries the input path's current-dependent delay.
+- 60 MS/s (stretch). The sine at 60 MS/s gives 26 code errors in 100 at tt.

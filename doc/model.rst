@@ -151,7 +151,7 @@ that are rows of the project's own:
      - dac_gain_error, comparator_offset_ua, offset_ua
      -
 
-It takes about 2 CPU-minutes a corner with KLU (tt, `signoff sim`), against 15 to 20 for
+It took 8.3 CPU-minutes over the three corners in the CI run of bdf5810, against 50 for
 the model bench. The trim-feed fault is aimed at trim_carry: on a patched copy the carry
 reads -7.0 steps at tt (0.985 unpatched), since code 16 then carries 8 units fewer than
 code 15. The model bench still sees the fault as a gap at trim 8, but CI no longer reruns

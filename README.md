@@ -29,73 +29,58 @@ DAC; doc/test_mode.rst gives its timing and the trim procedure.
 
 ## Results
 
-Figures are from the CI run of commit 322af02 (.ci/run on a clean clone with an empty
-HOME, 2026-12-26), whose circuit and benches are those of this commit. Its mirror array
-has rail lines between the comparator inputs' tracks and ground spines beside their
-spines (design notes, Mirror array layout). The mirror array is simulated extracted from
-its layout in every row (C only); the other blocks are schematics. Rows that are not met
-are listed, with their best figures and the attempts made, in signoff/pending. Design
-reviews are in doc/design_review.rst. Two benches changed after that run: the trim bench
-(one run per corner, no run shared between runs, the worst code of n - 2 to n + 2) and the
-decision bench (the column moves 1 ns after each sampling edge). Their rows below give the
-figures of their own `signoff sim` runs, which are named there. A comparator with a matched
-half was built and reviewed in this work but is not on main (design notes, Comparator with
-a matched half).
+Figures are from the CI run of commit bdf5810 (.ci/run on a clean clone with an empty
+HOME, 2026-12-26, on this session's 8-core machine with 24 GB), whose circuit and benches
+are those of this commit. The comparator is the one with a matched half (design notes,
+Comparator with a matched half), every simulation runs at ngspice's default tolerance with
+the KLU solver, and no configuration sets trtol. The mirror array is simulated extracted
+from its layout in every row (C only); the other blocks are schematics. Rows that are not
+met are listed, with their best figures and the attempts made, in signoff/pending. Design
+reviews are in doc/design_review.rst.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| conversion_typical | 0 code errors | 0 of 170, no missing code, DNL 0.10 LSB, threshold error 0.24 LSB | ramp, tt |
-| conversion_ramp | 0 code errors | tt 0, ff 0, ss 8 (thresholds about 0.9 uA high at low codes): **not met at ss** | ramp |
+| conversion_typical | 0 code errors | 0 of 170, no missing code, DNL 0.10 LSB | ramp, tt |
+| conversion_ramp | 0 code errors | 0 at tt, ss and ff, DNL 0.10, 0.10, 0.10 LSB | ramp |
 | no_missing_codes | 0 | 0 at every corner | ramp |
-| dnl_mismatch | 0.5 LSB, 8 samples | 0.20 to 0.4985 LSB: met, with little margin in sample 2. The same samples give 0 to 69 code errors, because the offset common to all thresholds reaches about 1 LSB (design review I2) | ramp, tt, samples 1 to 8 |
-| conversion_sine | 0 code errors | tt 7, ss 39, ff 22 (one missing code at ff): **not met** | sine |
-| decision_time | 8 ns | tt 2.36 to 3.25 ns, ff 1.35 to 2.04 ns; at ss comparators 8 and 15 3.69 to 3.93 ns, comparator 1 sees -0.13 uA where 1 uA is meant and does not toggle, so there is no figure: **not met at ss** (decision bench of this commit, `signoff sim` at the three corners, schematic with the array extracted) | decision |
-| column_swing | 50 mV | 5.4, 9.1, 2.7 mV (tt, ss, ff) | colswing |
-| power | 2.5 mW | 1.84 mW at tt | power |
+| dnl_mismatch | 0.5 LSB, 8 samples | 0.10 to 0.40 LSB (0.40 in sample 3). The same samples give 0 to 154 code errors, because the offset common to all thresholds reaches about 1 LSB (design review I2) | ramp, tt, samples 1 to 8 |
+| conversion_sine | 0 code errors | tt 14, ss 8, ff 37 (one missing code at ff): **not met** | sine |
+| decision_time | 8 ns | tt 4.52 to 5.30 ns, ss 5.25 to 6.03 ns, ff 4.59 to 5.38 ns, comparators 1, 8 and 15, both signs | decision |
+| column_swing | 50 mV | 8.5, 10.8, 7.1 mV (tt, ss, ff) | colswing |
+| power | 2.5 mW | 2.25 mW at tt (1.99 mW analog, 0.25 mW logic supply) | power |
 | rgc_stability | 45 deg | 89.9, 90.4, 89.7 deg | rgc_loop |
-| active_diode_stability | 45 deg | 72.4, 72.6, 73.5 deg at 0 uA; 63.5, 62.5, 66.7 deg at 40 uA | gate_loop |
+| active_diode_stability | 45 deg | 72.4, 72.6, 73.6 deg at 0 uA; 63.6, 61.3, 68.0 deg at 40 uA | gate_loop |
 | dac_master_stability | 45 deg | 75.2, 71.3, 81.8 deg | dac_loop |
 | input_startup | 0 levels off | 0 at every corner | startup |
-| array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.18 to 0.41 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
-| trim_full_scale | 0.75 LSB | 0.40, 0.50, 0.30 LSB (tt, ss, ff), each the worst over -40, 25 and 105 C and over the codes two steps either side of the best code (0.15, 0.25, 0.05 LSB at the best code alone); `signoff sim` of the trim bench at each corner, schematic with the array extracted | trim |
-| sine_60msps (stretch) | 0 code errors | 9 of 100: not met | sine60, tt |
-| sequencer_thresholds | 0.5 LSB | 0.27 LSB, 0 invalid conversions after exit | testmode, tt |
-| model_thresholds | 0.2 LSB | 0.15, 0.15, 0.05 LSB (tt, ss, ff): met. Transistor thresholds against the model at trim 8 (design notes, Model) | model (model against schematic with the extracted array) |
-| model_enob (stretch) | 3.8 bits | 2.57, 2.61, 2.47 bits (tt, ss, ff), the model's own figure on a 0 to 31 uA sine near Nyquist: not met, gates nothing. The delay table (10.4 ns at 2 uA, 6.7 ns at 30 uA) costs it over a bit | model (model) |
+| array_dnl (signoff/mirror_array.toml) | 0.5 LSB, 8 samples | 0.15 to 0.39 LSB; DRC, LVS and the layout fault pass, SIGNOFF PASS | array |
+| trim_full_scale | 0.75 LSB | 0.40, 0.40, 0.51 LSB (tt, ss, ff), each the worst over -40, 25 and 105 C and over the codes two steps either side of the best code (0.15, 0.15, 0.25 LSB at the best code alone) | trim |
+| sine_60msps (stretch) | 0 code errors | 26 of 100: not met | sine60, tt |
+| sequencer_thresholds | 0.5 LSB | 0.27 LSB, 0 invalid conversions after exit, sequencer with its clock gate | testmode, tt |
+| model_thresholds | 0.2 LSB | 0.05 LSB at tt, ss and ff, transistor thresholds against the model at trim 8, none outside its window | model (model against schematic with the extracted array) |
+| model_enob (stretch) | 3.8 bits | 2.63, 2.55, 2.73 bits (tt, ss, ff), the model's own figure on a 0 to 31 uA sine near Nyquist: not met, gates nothing | model (model) |
 | logic_routed | 0 violations | 0 | logic_flow (routed layout) |
-| logic_slack_slow, logic_slack_fast | 0 ns | 0.191 ns and 0.190 ns, routed and extracted, 5% derate (hold and removal bind) | logic_flow |
-| conversion_random (own row) | 0 code errors | tt 2, ss 22, ff 11: **not met** | random |
-| input_settling (own row) | 20 ns | 32.6, 32.1, 35.6 ns: **not met** | input_step |
-| input_delay_spread (own row) | 0.8 ns | 3.73, 3.63, 3.97 ns: **not met** | input_step |
-| gate_loop_margin (own row) | 60 deg | 62.5 to 73.5 deg | gate_loop |
+| logic_slack_slow, logic_slack_fast | 0 ns | 0.744 ns and 0.188 ns, routed and extracted, 5% derate, sequencer with its clock gate | logic_flow |
 | logic_bench | 0 failures | 0 in 5621 checks over 7 cases, sequencer RTL around the real-number model | logic_bench (RTL and model) |
 | logic_reset | 0 unknown outputs | 0 in 226 checks | logic_reset (RTL) |
+| conversion_random (own row) | 0 code errors | tt 5, ss 1, ff 24: **not met** | random |
+| input_settling (own row) | 20 ns | 35.6, 33.6, 35.6 ns (tt, ss, ff): **not met** | input_step |
+| input_delay_spread (own row) | 0.8 ns | 3.87, 4.08, 3.79 ns (delay 11.0 ns at 2 uA to 7.1 ns at 30 uA at tt): **not met** | input_step |
+| gate_loop_margin (own row) | 60 deg | 61.3 to 73.6 deg | gate_loop |
+| comparator_trip_offset (own row) | -0.2 to 0.2 uA | -0.01, +0.01, -0.01 uA (tt, ss, ff), comparator 8 alone | comparator_trip |
+| comparator_decision_time (own row) | 6 ns | 5.03, 5.81, 4.96 ns (tt, ss, ff), comparator 8 alone at 1 uA | comparator_decision |
+| trim_step (own row) | 0.0078 to 0.0095 | 0.0087, 0.0085, 0.0088 (tt, ss, ff), the trim law's 1/116 is 0.0086 | model_params |
+| trim_carry (own row) | 0.5 to 1.5 steps | 0.985, 0.983, 0.985 steps; the trim-feed fault reads -7.0 steps there and is caught | model_params |
 
-That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF FAIL for rhiqcol, whose
-one check outside the pending list was the trim-feed fault. model_thresholds passes
-without it, but with it the model bench found a threshold outside its window and exited
-with an error instead of printing a figure, which signoff does not count as a catch.
-Since commit e8849af, which no CI run has seen, the bench counts a threshold outside its
-window with the least gap it can have (0.35 LSB) and prints thresholds_outside beside the
-figure. On
-a patched copy it then gives 0.35 LSB with 12 thresholds outside at tt and 13 at ss
-(`signoff sim` of the model bench, model against schematic with the extracted array),
-so the row fails with a figure. rhiqcol should
-therefore end OPEN, which has not been through CI. The CI run took 110 minutes of wall time
-and 695 CPU-minutes on that session's machine (8 cores), 687 of them in ngspice, against a budget
-of 150 CPU-minutes: **over budget**, so a 2-core machine would need about 5.8 hours.
+That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF OPEN for rhiqcol: every row that failed (conversion_sine, conversion_random, input_settling, input_delay_spread) is on the pending list, and the three planted faults of rhiqcol (termination units left out, the sequencer's latency short, the trim feed of bit 4 halved) were caught. The trim-feed fault is now caught by trim_carry, a row of the short model_params bench, instead of by the model bench at every corner. The first CI run of this comparator (commit 9f80486) ran out of memory, because the command benches ran their own decks in parallel on top of signoff's eight jobs, so four ngspice runs were killed; the benches now keep to one or two runs each (doc/ci_time.rst, Memory).
 
-The CI run of commit 4317a67 (.ci/run on a clean clone with an empty HOME, 2026-12-26,
-on this session's 8-core machine) was stopped after 71 minutes. By then it had spent
-551 CPU-minutes in ngspice and had run the ramps, sines, colswing, decision, power, loop and
-start-up benches, and every one of them had taken 1.6 to 1.9 times the CPU time of the CI
-run of 322af02 (a whole-circuit ramp 34 to 41 CPU-minutes). About 690 CPU-minutes of
-benches and faults were still to come, so the whole run would have taken about
-160 minutes, past CI's 120: **CI does not fit on this machine**, and the whole CI's time
-for this commit is not known. doc/ci_time.rst has the table per bench and run,
-the profile of a whole-circuit run and the attempts made. A whole-circuit ramp took 18 to
-22 CPU-minutes on that machine. The headroom tables are in doc/headroom.rst, the crossings in
-doc/crossings.rst, the layout picture in doc/mirror_array.png, and the datasheet in
+CI took 77 minutes of wall time and 516 CPU-minutes (506 of them in
+ngspice) on this machine's 8 cores, against the 120 minutes CI may take here, the target of
+60 minutes and 350 CPU-minutes, and the goal of 150 CPU-minutes that a 2-core machine needs:
+inside the 120 minutes and under the 110 minutes and 695 CPU-minutes of the CI run of 322af02 on the earlier machine, but over the target and the goal. doc/ci_time.rst gives the table per bench and run (doc/ci_time_table.rst,
+generated from that run's ngspice log by scripts/cpu_table.py), the memory that limits how
+many decks a command bench may run at once, and the solver settings. The headroom tables are
+in doc/headroom.rst, the crossings in doc/crossings.rst, the input path's time budget in
+doc/input_budget.rst, the layout picture in doc/mirror_array.png, and the datasheet in
 doc/datasheet.rst with its plots (doc/transfer_tt.png, doc/dnl_tt.png,
 doc/test_mode_timing.png).
 
