@@ -589,6 +589,13 @@ issue has to find its power elsewhere, since the comparators now take 0.4 mW mor
 Benches
 -------
 
+- The first CI run with the matched-half comparator (commit 9f80486) lost four ngspice runs
+  to the kernel's out-of-memory killer: trim at ss, the test-mode deck and a model window
+  deck at ss gave no figure. A whole-circuit deck holds about 1.9 GB, and the trim, model
+  and test-mode benches each ran two or three decks of their own at once on top of
+  signoff's eight jobs, so about twenty were alive in 24 GB. The trim bench now runs its
+  decks one after the other and the model bench its windows one at a time, and the next
+  run (bdf5810) finished with no run killed.
 - The sine benches wrote their waveform from 205 ns, less than the 10 ns that the
   aperture fit looks back before the first sampling edge at 210.25 ns, so the
   measurement stopped with "before the start of the file". They now write from 195 ns
