@@ -12,8 +12,8 @@ must change.
 
 Today's figures are from the CI run of commit 322af02 and the design review's runs at
 commit a32717d (input_step, schematic with the array extracted). The power figures are
-from the power bench of the commit that brings the matched-half comparator (2.25 mW at
-tt).
+from the power bench in the CI run of commit bdf5810 (2.25 mW at tt, schematic with the
+array extracted).
 
 Stages of a step
 ----------------

@@ -153,6 +153,9 @@ that are rows of the project's own:
 
 It took 8.3 CPU-minutes over the three corners in the CI run of bdf5810, against 50 for
 the model bench. The trim-feed fault is aimed at trim_carry: on a patched copy the carry
-reads -7.0 steps at tt (0.985 unpatched), since code 16 then carries 8 units fewer than
-code 15. The model bench still sees the fault as a gap at trim 8, but CI no longer reruns
-it at every corner for the fault.
+reads -7.0 steps at tt (0.985 unpatched; `signoff sim` of model_params, schematic with the
+array extracted), since code 16 then carries 8 units fewer than code 15. In the CI run of
+bdf5810 signoff ran the fault's model_params bench at the three corners and counted it
+caught. The model bench still sees the fault as a gap at trim 8 (0.35 LSB with thresholds
+outside their windows, an earlier session's `signoff sim`), but CI no longer reruns it at
+every corner for the fault.
