@@ -172,3 +172,45 @@ them.
   10/4 copy at 1.26 times today's Vov (P2).
 - The termination feed must stay above the full-scale imbalance, and M1's current and the
   sources at x must be settled together (P7 to P9).
+
+Common offset
+-------------
+
+At zero column current the master should carry the standing bias I_B alone. Whatever it
+carries beyond that moves all fifteen thresholds together, so we read it as the input
+path's common offset. The input_offset bench reads it in the whole quantizer at trim 16
+with the test DAC off, 0.2 ns before the first rising clock edge, while the comparators
+are still in the reset of the operating point. The master's current is taken from a 0 V
+source at the array's d and I_B from one at its ibm, because the extracted array has
+renumbered devices and the headroom bench's device probes find nothing there. At tt this
+reading lay within 0.004 uA of the headroom bench's, which reads device currents before
+the sixth edge. With every cell from its schematic (signoff sim --schematic of both
+benches, nominal) the two gave 0.158 and 0.162 uA. With the array extracted, a copy of the
+input_offset deck that named the array's extracted devices gave 0.152 uA before the first
+edge and 0.151 uA before the sixth.
+
+The row input_common_offset judges the sigma over 8 fixed-seed mismatch samples at tt.
+The signoff sim of input_offset at tt, 8 samples, schematic with the mirror array
+extracted, gave a sigma of 1.17 uA, over the row's limit, so the row is listed in
+signoff/pending. This is close to the design review's estimate of about 1.25 uA (I2). The
+nominal figures come from signoff sim of input_offset with no samples at each corner,
+schematic with the mirror array extracted.
+
+.. list-table:: Common offset, schematic with the mirror array extracted
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - master current less I_B (uA)
+   * - tt, samples 1 to 8
+     - -0.471, -0.774, -2.177, -2.536, -2.540, +0.560, -0.560, -0.260
+   * - tt, 8 samples, mean
+     - -1.09
+   * - tt, 8 samples, sigma
+     - 1.17
+   * - tt_025C_1v80, nominal
+     - 0.152
+   * - ss_n40C_1v71, nominal
+     - 0.107
+   * - ff_105C_1v89, nominal
+     - 0.223
