@@ -3,7 +3,8 @@ rhiqcol input_step: settling and delay of the input path, column to comparator i
 * input and one at col. The comparators are held in reset, so each input is a low-impedance
 * node. Full-scale steps (0 to 32 uA and back, 0.5 ns edges) come at 300 ns and 600 ns; a
 * step has settled when every comparator input stays within 0.25 LSB (0.5 uA) of its level
-* 290 ns later. From 900 ns the column moves to 1.5, 7.5, 15.5, 23.5 and 29.5 uA, holds for
+* 290 ns later, and its drift is the largest change of any comparator input from 30 to
+* 300 ns after it. From 900 ns the column moves to 1.5, 7.5, 15.5, 23.5 and 29.5 uA, holds for
 * 250 ns, and steps up by 1 uA; the delay is taken at the half-way points of the col current
 * and of comparator 8's input current.
 
@@ -118,6 +119,27 @@ end
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 echo "settling_ns = $&settling_ns"
+
+* DRIFT, 30 TO 300 NS AFTER EACH FULL-SCALE STEP, worst comparator input
+let drift = 0
+let k = 1
+while k le 15
+  let ik = i(vs$&k) * 1e6
+  meas tran a_up find i(vs$&k) at=330n
+  meas tran a_dn find i(vs$&k) at=630n
+  let win_up = (time ge 330n) * (time le 599n)
+  let win_dn = (time ge 630n) * (time le 899n)
+  let dev_up = vecmax(abs(ik - a_up * 1e6) * win_up)
+  let dev_dn = vecmax(abs(ik - a_dn * 1e6) * win_dn)
+  if dev_up > drift
+    let drift = dev_up
+  end
+  if dev_dn > drift
+    let drift = dev_dn
+  end
+  let k = k + 1
+end
+echo "drift_ua = $&drift"
 
 * SMALL-STEP DELAY, COL TO COMPARATOR 8
 let delay = vector(5)

@@ -773,3 +773,78 @@ through 30 codes and 50 fF on d[3:0]:
 
 Not run: the TSPC encoder in the slice at ss and ff, the shared clock pair and the C2MOS
 register, any extracted encoder, mismatch samples, and CI's whole-circuit runs.
+
+Drift after a full-scale step
+-----------------------------
+
+The input_step bench now prints drift_ua, the largest change of any comparator input from
+30 to 300 ns after each full-scale step, for the row input_drift (0.1 uA). On the circuit
+of main it reads 0.90, 0.72 and 1.75 uA at tt, ss and ff (scratch runs of the committed
+bench, schematic with the array extracted). We took the step apart at tt with scratch
+variants of the same deck.
+
+- After the down step the loop has not landed 30 ns later. The master ends at 8 uA, where
+  the gate loop is slowest, and comparator 1 was still 0.6 uA short at 630 ns, so most of
+  the down-step figure is the loop's own settling rather than drift.
+- After the up step x rises 37 mV and the servo brings it back over hundreds of ns. With
+  the servo four times slower (XCg1 at 68 pF) the up-step drift at comparator 1 fell from
+  0.63 to 0.44 uA and up-step settling from 35.6 to 27.6 ns, but the row's figure stayed
+  near 0.8 uA and settling at 31.1 ns because of the down step.
+- The comparator inputs move far in reset. With the column at 32 uA, in1 fell from 1.00 V
+  to 0.57 V and in15 from 1.30 to 0.90 V, and with the column at 0 uA, in8 sat at 1.22 V
+  and in15 at 1.30 V, at the clamp levels. At 0.57 V the copy's cascode has no VDS left,
+  so the copy's current follows in1 while the clamp lines recover, and the charge of the
+  array's wiring at in[k] flows at every swing. The slowest up-step input was comparator
+  15, whose input went from 1.30 to 0.90 V after the gate line had landed.
+- A 1 nF capacitor on every bias and clamp line (vcn, vcp, their quiet copies, vcl, vch,
+  vbl and iref), as a diagnosis, left the figure at 0.98 uA on the circuit of main and at
+  0.36 uA on the variant below, so the shared lines are not the main cause.
+
+Attempts, none built (input_step at tt unless named):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Variant
+     - Settling (ns)
+     - Drift (uA)
+     - Spread (ns)
+     - Power (mW)
+   * - circuit of main
+     - 35.6
+     - 0.90
+     - 3.87
+     - 2.25
+   * - servo at 0.15 MHz (tail 4 uA, inputs 1/4)
+     - 31.1
+     - 0.82
+     - 3.85
+     - 2.21
+   * - servo at 0.42 MHz (inputs 2/4), tt / ss / ff
+     - 31.1 / 30.6 / 36.1
+     - 0.87 / 0.70 / 1.71
+     - 3.88 / 4.09 / 3.79
+     -
+   * - servo at 0.15 MHz and I_B = 16 uA, tt / ss / ff
+     - 26.1 / 24.6 / 31.6
+     - 0.39 / 0.31 / 1.09
+     - 2.07
+     - 2.46
+   * - servo four times slower and the OTA's tail doubled
+     - 31.1
+     -
+     - 3.61
+     -
+
+- The servo at 0.15 MHz missed input_startup at ss (6 levels off: x had not returned when
+  iref came 2 us late), and at 0.28 MHz one level was still off. At 0.42 MHz every level
+  was in place at tt and ss.
+- With I_B = 16 uA and the slow servo the pseudo-random run at tt gave 3 code errors
+  (5 with the slow servo alone, 5 on main), and the ramp at ss gave 0 errors and a DNL of
+  0.10 LSB. The power bench read 2.46 mW at tt, over the 2.3 mW budget and near the
+  specification's 2.5 mW, so it was not built.
+- What is left is the gate loop at the lowest master current, for the down step, and the
+  comparator's input swing in reset, for the up step. The second needs the lower clamp
+  above the copy stack's compliance (about 0.85 V, design review K4), which the clamp
+  leak at the reset level has so far prevented (signoff/pending, comparator_memory).
