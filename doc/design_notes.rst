@@ -790,7 +790,8 @@ variants of the same deck.
   the servo four times slower (XCg1 at 68 pF) the up-step drift at comparator 1 fell from
   0.63 to 0.44 uA and up-step settling from 35.6 to 27.6 ns, but the row's figure stayed
   near 0.8 uA and settling at 31.1 ns because of the down step.
-- The comparator inputs move far in reset. With the column at 32 uA, in1 fell from 1.00 V
+- The comparator inputs move far in reset. In the variant with I_B = 16 uA and the slow
+  servo (table below), with the column at 32 uA, in1 fell from 1.00 V
   to 0.57 V and in15 from 1.30 to 0.90 V, and with the column at 0 uA, in8 sat at 1.22 V
   and in15 at 1.30 V, at the clamp levels. At 0.57 V the copy's cascode has no VDS left,
   so the copy's current follows in1 while the clamp lines recover, and the charge of the

@@ -221,7 +221,7 @@ Measured against the budget
 Scratch runs of input_step with the drift figure (design notes, Drift after a full-scale
 step) put the stages of the table above in a different order from the estimate. The
 column and the servo's drift matter less than assumed, because a four times slower
-servo took only 4 ns off the up step. What sets the figures is the gate loop at 8 uA of
+servo took 8 ns off the up step and nothing off the down step. What sets the figures is the gate loop at 8 uA of
 master current, which decides the down step, and the comparator inputs, which swing 0.4 V
 in reset and reach the clamps, which decides the up step. I_B = 16 uA with a slow servo
 gave 26.1, 24.6 and 31.6 ns of settling at tt, ss and ff for 2.46 mW, so no point within
