@@ -14,13 +14,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import leaf_netlist  # noqa: E402
+import rhiqcol_measure as measure  # noqa: E402
 
 CASCODE = "XMcd"        # master cascode, gate on the OTA's output
 OTA_OUTPUT = "vc"
 BREAK_NODE = "vcg"
 # test pin, DAC code: normal conversion, and test mode at mid code
 CASES = ((0, 0), (1, 64))
-FIGURE = re.compile(r"^\s*(phase_margin_deg|unity_gain_mhz|dc_loop_gain_db)\s*=\s*(\S+)\s*$")
+FIGURES = ("phase_margin_deg", "unity_gain_mhz", "dc_loop_gain_db")
+FIGURE = re.compile(r"^\s*(" + "|".join(FIGURES) + r")\s*=\s*(\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -145,17 +147,7 @@ quit 0
 # RUN
 def run_case(folder, name, text):
     output = leaf_netlist.run_deck(folder, name, text)
-    log = folder / f"{name}.log"
-    figures = [match.groups() for match in map(FIGURE.match, output.splitlines()) if match]
-    names = [name for name, _ in figures]
-    if sorted(names) != sorted(["phase_margin_deg", "unity_gain_mhz", "dc_loop_gain_db"]):
-        raise BenchError(f"{log} printed {names}, expected each figure once")
-    for name, value in figures:
-        try:
-            float(value)
-        except ValueError:
-            raise BenchError(f"{log}: {name} = {value} is not a number")
-    return figures
+    return measure.read_figures(output, FIGURE, FIGURES, folder / f"{name}.log")
 
 
 def main():
@@ -179,9 +171,9 @@ def main():
         for test, code in CASES:
             figures = run_case(folder, f"dac_loop_test{test}_code{code}", deck(env, folder, test, code))
             print(f"test {test}, DAC code {code}:")
-            for name, value in figures:
+            for name, value in figures.items():
                 print(f"{name} = {value}", flush=True)
-    except (BenchError, leaf_netlist.NetlistError, OSError) as error:
+    except (BenchError, leaf_netlist.NetlistError, measure.MeasureError, OSError) as error:
         print(f"dac_loop: {error}", file=sys.stderr)
         return 1
     return 0

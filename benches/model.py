@@ -364,8 +364,8 @@ def measure_corner(env, params_only=False):
     levels_mid, sweep = array_levels(folder / f"array_trim{TRIM_MID}.txt")
     levels_fit, _ = array_levels(folder / f"array_trim{TRIM_FIT}.txt")
     try:
-        inputs, bits = trip_point.decisions(trip_point.parse_file(str(folder / "comparator_trip.txt")))
-    except trip_point.TripError as error:
+        inputs, bits = trip_point.decisions(measure.parse_file(str(folder / "comparator_trip.txt"), trip_point.COLUMNS))
+    except (trip_point.TripError, measure.MeasureError) as error:
         raise BenchError(f"comparator_trip: {error}")
     trip = comparator_trip(inputs, bits)
     dac = [equivalent_column_ua(sweep, "in8", printed_current(outputs[f"dac{code}"], "vin8")) for code in DAC_CODES]

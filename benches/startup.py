@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import leaf_netlist  # noqa: E402
+import rhiqcol_measure as measure  # noqa: E402
 
 # TIMING, ns
 RAMP_NS = 2000          # supplies, iref and the pixel current rise linearly over this
@@ -35,11 +36,6 @@ REFERENCE_TOLERANCE = {"x": ("xref", 0.020), "d": ("dref", 0.030)}
 PROBES = LEVELS + (("xref", "v(xq.xref)", None), ("dref", "v(xq.dref)", None))
 
 FIGURE = re.compile(r"^\s*level_(\w+)\s*=\s*(\S+)")
-
-
-class BenchError(Exception):
-    pass
-
 
 
 # DECKS
@@ -95,19 +91,8 @@ tran 1n {stop}n 0 10n
 
 def run_deck(folder, name, text):
     output = leaf_netlist.run_deck(folder, name, text)
-    log = folder / f"{name}.log"
-    levels = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                levels[match[1]] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{log}: level_{match[1]} = {match[2]} is not a number")
-    missing = [level for level, _, _ in PROBES if level not in levels]
-    if missing:
-        raise BenchError(f"{log}: no measure of " + ", ".join(missing))
-    return levels
+    levels = measure.read_figures(output, FIGURE, [level for level, _, _ in PROBES], folder / f"{name}.log")
+    return {level: float(value) for level, value in levels.items()}
 
 
 # JUDGEMENT
@@ -158,7 +143,7 @@ def main():
     except ValueError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    except (BenchError, leaf_netlist.NetlistError, OSError) as error:
+    except (leaf_netlist.NetlistError, measure.MeasureError, OSError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import leaf_netlist  # noqa: E402
+import rhiqcol_measure as measure  # noqa: E402
+
 # SEQUENCER, in clocks from the edge that sees start
 LEVELS = 15
 WIDTH = 7
@@ -60,37 +65,6 @@ class BenchError(Exception):
 
 
 # WAVEFORMS
-def read_wave(path, names):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise BenchError(f"{path}: empty file")
-    if tuple(lines[0].split()) != tuple(names):
-        raise BenchError(f"{path}: header is '{lines[0].strip()}', expected '{' '.join(names)}'")
-
-    wave = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path}: line {number} has {len(fields)} values, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}: line {number} is not numeric")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}: line {number} holds a non-finite value")
-        if wave["time"] and values[0] < wave["time"][-1]:
-            raise BenchError(f"{path}: time goes backwards at line {number}")
-        for name, value in zip(names, values):
-            wave[name].append(value)
-    if len(wave["time"]) < 2:
-        raise BenchError(f"{path}: fewer than 2 data rows")
-    return wave
-
-
 def crossings(times, values, level, rising):
     found = []
     for i in range(1, len(times)):
@@ -346,11 +320,6 @@ def environment():
     return env
 
 
-def emit(name, value):
-    text = str(value) if isinstance(value, int) else f"{value:.4f}"
-    print(f"{name} = {text}", flush=True)
-
-
 def run():
     env = environment()
     root = Path.cwd().resolve()
@@ -375,8 +344,6 @@ def run():
         raise BenchError("iverilog failed: " + compiled.stderr.strip())
 
     (folder / TOP_FILE).write_text(top_cell((root / "spice/rhiqcol.sp").read_text()))
-    sys.path.insert(0, str(root / "scripts"))
-    import leaf_netlist
     try:
         (folder / LEAVES_FILE).write_text(leaf_netlist.other_leaves(env["SIGNOFF_NETLIST"], root))
     except leaf_netlist.NetlistError as error:
@@ -397,7 +364,7 @@ def run():
 
     # Sequencer thresholds and exit
     vdd = env["vdd"]
-    wave = read_wave(folder / "testmode.txt", WAVE_NAMES)
+    wave = measure.parse_file(folder / "testmode.txt", WAVE_NAMES, exact=True)
     start_fall, stop = testmode_schedule()
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"testmode.txt ends at {wave['time'][-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
@@ -408,7 +375,6 @@ def run():
     invalid = invalid_after_exit(exit_codes(wave, vdd, start_fall), PIXEL_CODE)
 
     # Ramp thresholds
-    import rhiqcol_measure as measure
     try:
         ramp_wave = measure.parse_file(str(folder / "ramp.txt"))
         inputs, codes = measure.conversions(ramp_wave)
@@ -419,9 +385,9 @@ def run():
 
     for k, level in enumerate(sequencer_ua, start=1):
         if level is not None:
-            emit(f"seq_threshold_{k:02d}_ua", level)
-    emit("exit_invalid_conversions", invalid)
-    emit("threshold_diff_lsb", threshold_diff_lsb(sequencer_ua, ramp_ua))
+            measure.emit(f"seq_threshold_{k:02d}_ua", level)
+    measure.emit("exit_invalid_conversions", invalid)
+    measure.emit("threshold_diff_lsb", threshold_diff_lsb(sequencer_ua, ramp_ua))
 
 
 # SELF-TEST
@@ -463,7 +429,7 @@ def self_test():
     def expect(what, action, want):
         try:
             got = action()
-        except BenchError as error:
+        except (BenchError, measure.MeasureError) as error:
             got = ("error", str(error).split(":")[0])
         ok = got == want if want != "error" else isinstance(got, tuple)
         results.append(ok)
@@ -515,14 +481,14 @@ def self_test():
     scratch = Path(os.environ.get("TMPDIR", "/tmp")) / f"testmode_selftest_{os.getpid()}.txt"
     try:
         scratch.write_text("time clk\n0 0\n1e-9 x\n")
-        expect("garbled row", lambda: read_wave(scratch, ("time", "clk")), "error")
+        expect("garbled row", lambda: measure.parse_file(scratch, ("time", "clk"), exact=True), "error")
         scratch.write_text("time clk\n0 0\n1e-9\n")
-        expect("short row", lambda: read_wave(scratch, ("time", "clk")), "error")
+        expect("short row", lambda: measure.parse_file(scratch, ("time", "clk"), exact=True), "error")
         scratch.write_text("time tdo\n0 0\n1e-9 1\n")
-        expect("wrong header", lambda: read_wave(scratch, ("time", "clk")), "error")
+        expect("wrong header", lambda: measure.parse_file(scratch, ("time", "clk"), exact=True), "error")
     finally:
         scratch.unlink(missing_ok=True)
-    expect("missing file", lambda: read_wave(scratch, ("time", "clk")), "error")
+    expect("missing file", lambda: measure.parse_file(scratch, ("time", "clk"), exact=True), "error")
 
     passed = sum(results)
     print(f"{passed} passed, {len(results) - passed} failed")
@@ -537,7 +503,7 @@ def main():
         return 2
     try:
         run()
-    except BenchError as error:
+    except (BenchError, measure.MeasureError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
     return 0

@@ -371,11 +371,6 @@ def run(jobs):
     return results
 
 
-def emit(name, value):
-    text = str(value) if isinstance(value, int) else f"{value:.4f}"
-    print(f"{name} = {text}", flush=True)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rhiqcol full-scale trim: the search at 25 C, the check at -40, 25 and 105 C")
     parser.add_argument("--jobs", type=int, choices=(1, 2, 3, 4), default=1,
@@ -387,7 +382,7 @@ def main(argv=None):
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for name, value in results:
-        emit(name, value)
+        measure.emit(name, value)
     return 0
 
 

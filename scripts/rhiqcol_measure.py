@@ -33,7 +33,9 @@ class MeasureError(Exception):
 
 
 # PARSING
-def parse_file(path, columns=COLUMNS, scale="time"):
+def parse_file(path, columns=COLUMNS, scale="time", exact=False):
+    """Columns of a wrdata file by name. With exact set, the header must name the
+    columns as given, as wrdata writes bare vector names."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -46,9 +48,11 @@ def parse_file(path, columns=COLUMNS, scale="time"):
         raise MeasureError(f"{path}: empty file")
 
     header = lines[0].split()
+    if exact and tuple(header) != tuple(columns):
+        raise MeasureError(f"{path}: header is '{lines[0].strip()}', expected '{' '.join(columns)}'")
     if len(header) != len(columns):
         raise MeasureError(
-            f"{path}: header has {len(header)} columns, expected {len(columns)} "
+            f"{path}: bad header line, the header has {len(header)} columns, expected {len(columns)} "
             f"({' '.join(columns)}) as written by wrdata with wr_singlescale set")
     if header[0] != scale or any(_is_number(name) for name in header):
         raise MeasureError(f"{path}: bad header line: {lines[0].strip()}")
@@ -74,6 +78,28 @@ def parse_file(path, columns=COLUMNS, scale="time"):
     if len(wave[columns[0]]) < 2:
         raise MeasureError(f"{path}: fewer than 2 data rows")
     return wave
+
+
+def read_figures(text, pattern, names, where):
+    """Each of names printed once as name = value (the two groups of pattern), with a
+    finite value, kept as printed."""
+    found = {name: [] for name in names}
+    for match in map(pattern.match, text.splitlines()):
+        if match and match[1] in found:
+            found[match[1]].append(match[2])
+
+    figures = {}
+    for name, values in found.items():
+        if len(values) != 1:
+            raise MeasureError(f"{where}: expected one {name} line, found {len(values)}")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise MeasureError(f"{where}: {name} is not a number: {values[0]}")
+        if not math.isfinite(value):
+            raise MeasureError(f"{where}: {name} is not finite")
+        figures[name] = values[0]
+    return figures
 
 
 def _is_number(text):
@@ -335,6 +361,16 @@ def random_figures(wave, expected, report):
     report("code_errors", code_errors(inputs, codes))
 
 
+def default_file(path, name):
+    """The file given, or name in the run folder that signoff passes as $SIGNOFF_DIR."""
+    if path is not None:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no FILE given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
 def emit(name, value):
     text = str(value) if isinstance(value, int) else f"{value:.4f}"
     print(f"{name} = {text}", flush=True)
@@ -349,12 +385,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        path = args.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeasureError("no FILE given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, f"{args.bench}.txt")
+        path = default_file(args.file, f"{args.bench}.txt")
         if args.bench == "array":
             array_figures(parse_file(path, ARRAY_COLUMNS, "i-sweep"), args.expect, emit)
         else:

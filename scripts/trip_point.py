@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import os
 import sys
+
+import rhiqcol_measure as measure
 
 COLUMNS = ("time", "clk", "t", "mon")
 CLOCK_SWING_MIN_V = 0.5
@@ -15,61 +15,6 @@ class TripError(Exception):
     pass
 
 
-# PARSING
-def parse_file(path):
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise TripError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise TripError(f"{path}: empty file")
-
-    header = lines[0].split()
-    if len(header) != len(COLUMNS) or header[0] != "time":
-        raise TripError(f"{path}: bad header line: {lines[0].strip()}")
-
-    wave = {name: [] for name in COLUMNS}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise TripError(f"{path}: line {number} has {len(fields)} values, expected {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TripError(f"{path}: line {number} is not numeric: {line.strip()}")
-        if not all(math.isfinite(value) for value in values):
-            raise TripError(f"{path}: line {number} holds a non-finite value")
-        if wave["time"] and values[0] < wave["time"][-1]:
-            raise TripError(f"{path}: time goes backwards at line {number}")
-        for name, value in zip(COLUMNS, values):
-            wave[name].append(value)
-    if len(wave["time"]) < 2:
-        raise TripError(f"{path}: fewer than 2 data rows")
-    return wave
-
-
-def interpolate(times, values, t):
-    if not times[0] <= t <= times[-1]:
-        raise TripError(f"time {t:.4e} s is outside the file")
-    for i in range(1, len(times)):
-        if times[i] >= t:
-            t0, t1 = times[i - 1], times[i]
-            if t1 == t0:
-                return values[i]
-            return values[i - 1] + (values[i] - values[i - 1]) * (t - t0) / (t1 - t0)
-    return values[-1]
-
-
-def rising_edges(times, clk, level):
-    found = []
-    for i in range(1, len(times)):
-        if clk[i - 1] < level <= clk[i]:
-            t0, t1 = times[i - 1], times[i]
-            found.append(t0 + (t1 - t0) * (level - clk[i - 1]) / (clk[i] - clk[i - 1]))
-    return found
-
-
 # DECISIONS
 def decisions(wave):
     low, high = min(wave["clk"]), max(wave["clk"])
@@ -77,7 +22,7 @@ def decisions(wave):
     if swing < CLOCK_SWING_MIN_V:
         raise TripError(f"clock swings only {swing:.3f} V")
     times = wave["time"]
-    edges = rising_edges(times, wave["clk"], low + 0.5 * swing)
+    edges = measure.edges(times, wave["clk"], low + 0.5 * swing)
     if len(edges) < 3:
         raise TripError(f"found {len(edges)} rising clock edges, need at least 3")
     period = sorted(b - a for a, b in zip(edges, edges[1:]))[len(edges) // 2 - 1]
@@ -87,8 +32,8 @@ def decisions(wave):
         read_at = edge + READ_AT_PERIOD * period
         if read_at > times[-1]:
             break
-        level = (interpolate(times, wave["t"], read_at) - low) / swing
-        inputs.append(interpolate(times, wave["mon"], edge))
+        level = (measure.interpolate(times, wave["t"], read_at) - low) / swing
+        inputs.append(measure.interpolate(times, wave["mon"], edge))
         if level <= RAIL_LOW:
             bits.append(0)
         elif level >= RAIL_HIGH:
@@ -132,15 +77,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        path = args.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise TripError("no FILE given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "comparator_trip.txt")
-        inputs, bits = decisions(parse_file(path))
+        path = measure.default_file(args.file, "comparator_trip.txt")
+        inputs, bits = decisions(measure.parse_file(path, COLUMNS))
         trip, undecided = trip_point(inputs, bits, args.skip)
-    except TripError as error:
+    except (TripError, measure.MeasureError) as error:
         print(f"trip_point: {error}", file=sys.stderr)
         return 1
     print(f"trip_ua = {trip:.4f}")

@@ -4,7 +4,9 @@ import math
 import re
 import sys
 
-OFFSET = re.compile(r"^offset_ua = (\S+)$", re.MULTILINE)
+import rhiqcol_measure as measure
+
+OFFSET = re.compile(r"^(offset_ua) = (\S+)$")
 
 
 class StatsError(Exception):
@@ -17,16 +19,7 @@ def read_offset(path):
             text = handle.read()
     except OSError as error:
         raise StatsError(f"cannot read {path}: {error.strerror}")
-    found = OFFSET.findall(text)
-    if len(found) != 1:
-        raise StatsError(f"{path}: expected one offset_ua line, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise StatsError(f"{path}: offset_ua is not a number: {found[0]}")
-    if not math.isfinite(value):
-        raise StatsError(f"{path}: offset_ua is not finite")
-    return value
+    return float(measure.read_figures(text, OFFSET, ("offset_ua",), path)["offset_ua"])
 
 
 def mean_sigma(values):
@@ -44,7 +37,7 @@ def main(argv=None):
     try:
         values = [read_offset(path) for path in args.logs]
         mean, sigma = mean_sigma(values)
-    except StatsError as error:
+    except (StatsError, measure.MeasureError) as error:
         print(f"trip_stats: {error}", file=sys.stderr)
         return 1
     print(f"samples = {len(values)}")

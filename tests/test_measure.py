@@ -1,7 +1,6 @@
 import bisect
 import math
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -10,13 +9,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "rhiqcol_measure.py")
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.dirname(SCRIPT))
+sys.path.insert(0, HERE)
 import rhiqcol_measure as measure  # noqa: E402
+from support import FIRST_EDGE, PERIOD, RISE, VDD, clock, run_script  # noqa: E402
 
-PERIOD = 25e-9
-FIRST_RISE = 10e-9
-RISE = 0.5e-9
-VDD = 1.8
-FIRST_EDGE = FIRST_RISE + RISE / 2
 HEADER = " time            v(clk)          v(d3)           v(d2)           v(d1)           v(d0)           v(mon)\n"
 
 
@@ -42,8 +38,7 @@ def write_wave(path, source, edge_count, step, levels=measure.IDEAL_THRESHOLDS_U
         out.write(HEADER)
         for i in range(int(round((rising[-1] + tail * PERIOD) / step)) + 1):
             t = i * step
-            phase = (t - FIRST_RISE) % PERIOD if t >= FIRST_RISE else PERIOD
-            clk = VDD * max(0.0, min(phase / RISE, 1.0, (PERIOD / 2 + RISE - phase) / RISE))
+            clk = clock(t)
             m = bisect.bisect_right(updates, t)
             new = codes[m - 1] if m else 0
             old = codes[m - 2] if m > 1 else 0
@@ -56,13 +51,7 @@ def write_wave(path, source, edge_count, step, levels=measure.IDEAL_THRESHOLDS_U
 
 
 def run(*args, env=None):
-    result = subprocess.run([sys.executable, SCRIPT, *args], capture_output=True,
-                            text=True, env=env, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, *args, env=env)
 
 
 class Waves(unittest.TestCase):

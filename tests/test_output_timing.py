@@ -5,13 +5,11 @@ import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+sys.path.insert(0, HERE)
 import output_timing  # noqa: E402
 import rhiqcol_measure as measure  # noqa: E402
+from support import FIRST_RISE, PERIOD, RISE, VDD, clock  # noqa: E402
 
-PERIOD = 25e-9
-FIRST_RISE = 10e-9
-EDGE = 0.5e-9
-VDD = 1.8
 STEP = 0.05e-9
 
 
@@ -25,18 +23,17 @@ def make_wave(delays, clock_edges=8, falling_clock=False):
     d1 toggles once, d2 and d3 stay low."""
     count = int((FIRST_RISE + clock_edges * PERIOD) / STEP)
     wave = {name: [] for name in measure.COLUMNS}
-    toggles = [FIRST_RISE + EDGE / 2 + n * PERIOD + delays[n % len(delays)] for n in range(clock_edges - 1)]
+    toggles = [FIRST_RISE + RISE / 2 + n * PERIOD + delays[n % len(delays)] for n in range(clock_edges - 1)]
     if falling_clock:
         toggles = [t + PERIOD / 2 for t in toggles]
     for i in range(count):
         t = i * STEP
-        phase = (t - FIRST_RISE) % PERIOD if t >= FIRST_RISE else PERIOD
-        clk = VDD * max(0.0, min(phase / EDGE, 1.0, (PERIOD / 2 + EDGE - phase) / EDGE))
-        passed = sum(1 for toggle in toggles if toggle - EDGE / 2 <= t)
-        d0 = level(t, toggles[passed - 1] - EDGE / 2, EDGE) if passed else 0.0
+        clk = clock(t)
+        passed = sum(1 for toggle in toggles if toggle - RISE / 2 <= t)
+        d0 = level(t, toggles[passed - 1] - RISE / 2, RISE) if passed else 0.0
         if passed % 2 == 0 and passed:
             d0 = VDD - d0
-        d1 = level(t, toggles[0] - EDGE / 2, EDGE)
+        d1 = level(t, toggles[0] - RISE / 2, RISE)
         for name, value in (("time", t), ("clk", clk), ("d3", 0.0), ("d2", 0.0),
                             ("d1", d1), ("d0", d0), ("mon", 0.0)):
             wave[name].append(value)

@@ -1,5 +1,5 @@
 import os
-import subprocess
+import shutil
 import sys
 import tempfile
 import unittest
@@ -7,12 +7,10 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "trip_point.py")
 sys.path.insert(0, os.path.dirname(SCRIPT))
+sys.path.insert(0, HERE)
 import trip_point  # noqa: E402
+from support import FIRST_EDGE, PERIOD, VDD, clock, run_script  # noqa: E402
 
-PERIOD = 25e-9
-FIRST_RISE = 10e-9
-RISE = 0.5e-9
-VDD = 1.8
 DECIDE = 2e-9  # t settles this long after the rising edge
 HEADER = " time            v(clk)          v(t)            v(mon)\n"
 
@@ -21,7 +19,7 @@ def write_wave(path, start, slope, level, edge_count=40, step=0.25e-9, stuck=Non
     # Ideal comparator: t is 1 when mon at the rising edge exceeds level; mon moves by
     # slope per period. stuck maps a conversion index to a fixed t level.
     stuck = stuck or {}
-    edges = [FIRST_RISE + RISE / 2 + n * PERIOD for n in range(edge_count)]
+    edges = [FIRST_EDGE + n * PERIOD for n in range(edge_count)]
 
     def mon(t):
         return start + slope * (t - edges[0]) / PERIOD
@@ -33,21 +31,14 @@ def write_wave(path, start, slope, level, edge_count=40, step=0.25e-9, stuck=Non
         out.write(HEADER)
         for i in range(int((edges[-1] + PERIOD) / step) + 1):
             t = i * step
-            phase = (t - FIRST_RISE) % PERIOD if t >= FIRST_RISE else PERIOD
-            clk = VDD * max(0.0, min(phase / RISE, 1.0, (PERIOD / 2 + RISE - phase) / RISE))
+            clk = clock(t)
             done = [n for n, edge in enumerate(edges) if t >= edge + DECIDE]
             level_t = decisions[done[-1]] if done else 0.0
             out.write(f" {t: .8e}  {clk: .8e}  {level_t: .8e}  {mon(t): .8e}\n")
 
 
 def run(*args):
-    result = subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True,
-                            timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, *args)
 
 
 class KnownAnswers(unittest.TestCase):
@@ -78,6 +69,18 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures["trip_ua"], 14.55, delta=0.01)
         self.assertAlmostEqual(figures["offset_ua"], -0.45, delta=0.01)
         self.assertEqual(figures["undecided"], 0)
+
+    def test_default_file_from_signoff_dir(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(self.path["rising"], os.path.join(folder, "comparator_trip.txt"))
+            env = dict(os.environ, SIGNOFF_DIR=folder)
+            code, figures, _ = run_script(SCRIPT, "--threshold", "15", env=env)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["trip_ua"], 14.55, delta=0.01)
+        env.pop("SIGNOFF_DIR")
+        code, figures, error = run_script(SCRIPT, "--threshold", "15", env=env)
+        self.assertEqual((code, figures), (1, {}))
+        self.assertIn("SIGNOFF_DIR is not set", error)
 
     def test_offset_sign_and_scale(self):
         _, figures, _ = run(self.path["rising"], "--threshold", "14")

@@ -1,21 +1,16 @@
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "trip_stats.py")
+sys.path.insert(0, HERE)
+from support import run_script  # noqa: E402
 
 
 def run(*paths):
-    result = subprocess.run([sys.executable, SCRIPT, *paths], capture_output=True, text=True,
-                            timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, *paths)
 
 
 class Stats(unittest.TestCase):
