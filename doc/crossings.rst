@@ -50,6 +50,23 @@ says schematic array, made here on 2026-12-25.
      -
      - ff, -40 C, 1.71 V
      - 36.6 ns, 4.24 ns (schematic array)
+   * - rgc_input (settling, drift)
+     - input_step, with drift_ua
+     - ss, 105 C, 1.71 V
+     - 109.1 ns up and 55.1 ns down, 4.96 ns delay spread, 2.12 uA of drift (matched-half
+       comparator, 2026-12-27)
+   * -
+     -
+     - ff, -40 C, 1.71 V
+     - 42.6 ns up and 32.6 ns down, 4.48 ns, 1.23 uA (matched-half comparator, 2026-12-27)
+   * - whole circuit (pseudo-random input)
+     - random
+     - ss, 105 C, 1.71 V
+     - 10 code errors in 100 (matched-half comparator, 2026-12-27)
+   * -
+     -
+     - ff, -40 C, 1.71 V
+     - 5 code errors in 100 (matched-half comparator, 2026-12-27)
    * - rgc_input (power-up)
      - startup
      - ss, 105 C, 1.71 V and ff, -40 C, 1.71 V
@@ -109,6 +126,15 @@ The comparator rows are from the comparator with a matched half (the commit that
 to main, 2026-12-26). At the corners the same benches give -0.01, +0.01 and -0.01 uA at tt,
 ss and ff. The other rows above are on commit 1d82bf6 of the project's own benches, with
 the extracted array.
+
+The rows dated 2026-12-27 are scratch runs of the committed input_step and random decks
+on the circuit of main, with the crossing's model files, temperature and supply put into
+the deck that signoff writes for tt, schematic blocks with the extracted array. At ss,
+105 C the up step is the slowest anywhere. x sits at 1.21 V, moves 50 mV on the step and
+comes back over about 300 ns, and the column's charge alone moves every comparator input
+by about 0.5 uA in that time. A servo four times slower (design notes, Drift after a
+full-scale step) gave 36.6 ns up and 44.1 ns down there, but it missed the start-up row at
+ss, -40 C, so it is not built.
 
 Not run at the crossings yet: the passives-against-transistors crossings for the input
 step, start-up and headroom benches, the clock driver and encoder (decision), and the array
