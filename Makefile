@@ -63,11 +63,17 @@ flow:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# MAIN JOB: whole-circuit ramp at one corner, codes, DNL and a plot
+# MAIN JOB: whole-circuit ramp at one corner, codes, DNL and a plot into build/
+# The bench's deck runs its transient from a control block, where ngspice prints no
+# progress whatever the spice init says, so sim_progress.py prints the elapsed time and
+# ngspice's CPU time every minute instead.
 ramp: layout
-	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER) --samples 0
+	@echo "ramp: whole circuit at $(CORNER), 170 conversions of a 0.1 LSB ramp, schematic with the mirror array extracted"
+	@echo "ramp: about 16 CPU-minutes at tt in CI here, two or three times longer on a slow host"
+	$(PYTHON) scripts/sim_progress.py --label ramp -- $(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/rhiqcol_measure.py ramp $(RUN)/ramp.txt --expect 170
-	$(PYTHON) scripts/plot_ramp.py $(RUN)/ramp.txt doc/ramp_$(CORNER).png
+	$(PYTHON) scripts/plot_ramp.py $(RUN)/ramp.txt build/ramp_$(CORNER).png
+	@echo "ramp: plot in build/ramp_$(CORNER).png"
 
 # LONGER SWEEPS, recorded in doc/
 # corner:label:--at settings joined by +
@@ -95,7 +101,7 @@ comparator30:
 		$(PYTHON) scripts/trip_stats.py build/signoff/comparator30_$$corner/spec/comparator_trip/$${corner}_sample_*/post.log; \
 		done
 
-# DATASHEET: figures from two runs of their own, drawn into doc/
+# DATASHEET: figures from two runs of their own, the only target that draws into doc/
 DS_RAMP := build/signoff/ds_ramp/spec/ramp/tt_025C_1v80
 DS_TESTMODE := build/signoff/ds_testmode/spec/testmode/tt_025C_1v80
 datasheet-runs: layout
@@ -106,10 +112,11 @@ datasheet-plots:
 	@for file in $(DS_RAMP)/ramp.txt $(DS_TESTMODE)/testmode.txt $(DS_TESTMODE)/testmode_drive.txt; do \
 		test -s $$file || { echo "datasheet-plots: $$file is missing, run make datasheet-runs"; exit 1; }; done
 	$(PYTHON) scripts/plot_ramp.py $(DS_RAMP)/ramp.txt doc/transfer_tt.png --dnl doc/dnl_tt.png --label "simulated, array extracted"
+	$(PYTHON) scripts/plot_ramp.py $(DS_RAMP)/ramp.txt doc/ramp_tt_025C_1v80.png
 	$(PYTHON) scripts/plot_testmode.py $(DS_TESTMODE) doc/test_mode_timing.png
 	$(PYTHON) scripts/rhiqcol_measure.py ramp $(DS_RAMP)/ramp.txt --expect 170
 	$(PYTHON) scripts/output_timing.py $(DS_RAMP)/ramp.txt
-	@for png in doc/transfer_tt.png doc/dnl_tt.png doc/test_mode_timing.png; do \
+	@for png in doc/transfer_tt.png doc/dnl_tt.png doc/ramp_tt_025C_1v80.png doc/test_mode_timing.png; do \
 		test $$(stat -c %s $$png) -lt 100000 || { echo "datasheet-plots: $$png is 100 kB or more"; exit 1; }; done
 
 datasheet-html:

@@ -94,7 +94,7 @@ doc/test_mode_timing.png).
 | model/ | real-number model of the quantizer and the harness that runs it in Icarus (doc/model.rst) |
 | flow/ | the sequencer's run through the stock OpenROAD flow (`make flow`, into build/flow; doc/sequencer_flow.rst) |
 | benches/ | ngspice decks and command benches, one per specification row |
-| scripts/ | netlist generator, conversion measurement (codes, thresholds, DNL, aperture), the model's runner (thresholds, ENOB), trip points, pseudo-random stimulus, CPU table, plots |
+| scripts/ | netlist generator, conversion measurement (codes, thresholds, DNL, aperture), the model's runner (thresholds, ENOB), trip points, pseudo-random stimulus, CPU table, plots, the progress lines of `make ramp` |
 | tests/ | tests of the measurement code and the benches' own scripts, the sequencer's testbench, planted faults |
 | signoff/ | sign-off configurations (rhiqcol.toml, mirror_array.toml), the locked limits, and the list of open items (signoff/pending) |
 | crossings/ | the sign-off configuration with the four crossings added, for runs outside CI (doc/crossings.rst) |
@@ -111,10 +111,18 @@ stock OpenROAD flow scripts under FLOW_HOME (platform sky130hd). The plot needs 
 
 ## Commands
 
-Set-up and the main job, the whole-circuit ramp at the typical corner (prints codes,
-thresholds and DNL, writes doc/ramp_tt_025C_1v80.png):
+Set-up and the main job, the whole-circuit ramp at the typical corner (170 conversions of
+a 0.1 LSB ramp, schematic blocks with the mirror array extracted from its layout):
 
     bash .ci/setup && make ramp
+
+The simulation takes about 16 CPU-minutes on the CI machine (a run at tt on 2026-12-27
+took 17 minutes of wall time in all), and two or three times as long on a slow host. ngspice prints no progress for this deck, so a line with the elapsed time
+and ngspice's CPU time is printed every minute while it runs. At the end the codes,
+thresholds and DNL are printed and the transfer curve and DNL are drawn into
+build/ramp_tt_025C_1v80.png. Another corner is chosen with CORNER (for example
+`make ramp CORNER=ss_n40C_1v71`). The committed doc/ramp_tt_025C_1v80.png is redrawn only
+by `make datasheet-plots`, from the run of `make datasheet-runs`.
 
 Set-up and the tests (the measurement code, the bench scripts and the sequencer):
 
