@@ -1,12 +1,14 @@
 Headroom
 ========
 
-Operating points of the whole quantizer, schematic, read in a transient at the end of a
+Operating points of the whole quantizer, read in a transient at the end of a
 reset phase (0.2 ns before the sixth rising clock edge), with 0 and 32 uA on the column.
-They come from benches/headroom.sp, run by ``make headroom`` on 2026-12-25 with
+They come from benches/headroom.sp, run by ``make headroom`` with
 ``signoff sim ... headroom --samples 0`` at the three corners and at two crossings (ss
 process at 105 C and 1.71 V, ff process at -40 C and 1.71 V). The tables were typed out
-by scripts/headroom_table.py from those runs' logs. No layout or extraction was used.
+by scripts/headroom_table.py from those runs' logs. The first three tables are from runs
+of 2026-12-25 with every block schematic. The last one is from a run of 2026-12-27 with
+the mirror array extracted from its layout.
 
 First cut, before any tuning of the input path
 -----------------------------------------------
@@ -106,3 +108,43 @@ the ss, 105 C crossing is 0.167 V. The DAC master is within 16 mV of its units e
   clamps start to conduct was not measured in these runs.
 - col moves by 14 to 28 mV between 0 and 32 uA (8 mV of that is the 250 ohm column
   resistance).
+
+With the mirror array extracted
+-------------------------------
+
+Taken again on 2026-12-27 with the circuit of the matched-half comparator and KLU, by
+``make headroom``, with the mirror array extracted from its layout (C only) and the other
+blocks schematic. The bench now wires the leaves itself and reads the master's and the
+bias master's currents through 0 V sources at the array's d and ibm, because the
+extracted array renumbers its devices and the old device probes found nothing there.
+
+=============  ==========  ============  ===========  =========  =====  ================  =================  =================  ==================  =======  ===========  =========================  ==================
+Condition      I_col (uA)  VDD - x (mV)  M1 gate (V)  x - d (V)  d (V)  in[k] lowest (V)  in[k] highest (V)  DAC units VSD (V)  DAC master VSD (V)  col (V)  master (uA)  master - I_B - I_col (uA)  M1 VSD - VDSAT (V)
+=============  ==========  ============  ===========  =========  =====  ================  =================  =================  ==================  =======  ===========  =========================  ==================
+tt_25C_1.80V   0           382           0.409        0.437      0.981  1.007             1.299              0.382              0.383               1.418    8.141        0.160                      0.352
+               32          382           0.371        0.435      0.983  0.592             0.904              0.382              0.383               1.426    39.804       -0.179                     0.332
+ss_-40C_1.71V  0           312           0.254        0.386      1.012  1.031             1.317              0.312              0.314               1.398    7.952        0.118                      0.314
+               32          311           0.222        0.385      1.014  0.659             0.919              0.311              0.314               1.409    39.611       -0.227                     0.295
+ff_105C_1.89V  0           448           0.599        0.500      0.942  0.975             1.297              0.448              0.447               1.442    8.327        0.214                      0.403
+               32          448           0.555        0.498      0.944  0.516             0.877              0.448              0.448               1.449    39.937       -0.180                     0.381
+ss_105C_1.71V  0           502           0.326        0.148      1.061  1.070             1.413              0.502              0.497               1.208    7.998        0.004                      0.048
+               32          502           0.279        0.146      1.063  0.569             0.939              0.502              0.500               1.221    39.762       -0.233                     0.023
+ff_-40C_1.71V  0           297           0.301        0.491      0.922  0.956             1.261              0.297              0.299               1.413    8.099        0.238                      0.420
+               32          296           0.270        0.490      0.924  0.608             0.861              0.296              0.299               1.421    39.669       -0.194                     0.401
+=============  ==========  ============  ===========  =========  =====  ================  =================  =================  ==================  =======  ===========  =========================  ==================
+
+At tt with every block schematic, the old probes and the new sources gave the same levels
+within 0.01 mV and the same master current within 0.003 uA. The master less I_B and the
+column current moved from 0.162 to 0.170 uA at 0 uA and from -0.170 to -0.165 uA at
+32 uA. The bias master's drain current itself reads 7.986 uA in both, but the source at
+ibm reads 7.979 uA, and we take the rest for current into the gates on ibm, which still
+moves at the read instant (the junction currents there are under 2 pA).
+
+- The master less I_B at zero column current runs from 0.004 uA (ss, 105 C) to
+  0.238 uA (ff, -40 C), so the common offset moves by 0.234 uA (0.117 LSB) over the
+  corners and crossings. With 32 uA it reads -0.179 to -0.233 uA.
+- M1 is still saturated at the ss, 105 C, 1.71 V crossing with 32 uA, by 23 mV. Its gate
+  comes closest to ground at ss, -40 C, 1.71 V and 32 uA, at 0.222 V.
+- The DAC master's VSD is within 5 mV of its units' everywhere.
+- The comparator inputs at the end of reset span 0.52 to 1.41 V with the matched-half
+  comparator, against 0.43 to 1.09 V in the earlier tables.
