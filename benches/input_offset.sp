@@ -3,7 +3,8 @@ rhiqcol input_offset: master current less the standing bias, column at 0 uA
 * because the extracted array renumbers its devices and device probes find nothing there.
 * The figure is read before the first rising clock edge, with the comparators still in the
 * reset of the operating point. At tt it lay within 0.004 uA of the headroom bench's
-* reading before the sixth edge, schematic and extracted.
+* reading before the sixth edge, when that bench still read device probes (schematic
+* array), and within 0.001 uA of a copy of this deck that named the extracted devices.
 
 .include ../spice/ref_bias.sp
 .include ../spice/rgc_input.sp
