@@ -734,3 +734,81 @@ share of the drift (0.096 uA at its peak), the difference-current range at in[k]
 +32.75 uA, inside the clamps), the narrower master current range (24 to 56 uA, 64 uA with
 the gate loop's row), the PMOS legs' ceilings, the master's stack, the auxiliary servo at
 0.5 us and M1's saturation at 1.71 V.
+
+Review of the slower servo
+--------------------------
+
+We proposed a slower x servo (input pair at W/L = 1/4, crossover near 0.25 MHz), its 17 pF
+moved to a MIM capacitor to ground so that g1 starts low at power-up, and the vbp line's
+diode at four units so that the line comes up faster. The aim was the up step at ss,
+105 C, 1.71 V, where x moves 50 mV and the column's charge moved every comparator input by
+about 0.5 uA while the servo brought it back (input_step, 109.1 ns of settling). One
+reviewer read the specification, the plan and the change alone, and ran small decks of its
+own (the pair's operating point, the MIM device, the vbp line, a behavioural model of x).
+The change was not built. In the whole-circuit runs it took the step at ss, 105 C to 44.6 ns
+and the three corners to 31.1, 29.6 and 36.1 ns, but the pseudo-random run gave 5 code
+errors at tt and 9 at ss, 105 C against 5 and 10 before (design notes, Drift after a
+full-scale step), and R2 to R4 below weigh against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 14 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or disposition
+     - Covered by
+   * - R1
+     - The change's own figures miss the 20 ns settling budget (36.6 and 45.1 ns at ss,
+       105 C), and the note's "four times slower" belonged to an earlier variant; the
+       reviewed pair halves the gm (59 to 26 uS at tt).
+     - blocks a row
+     - the change does not close input_settling; not built
+     - input_step at the corners and crossings
+   * - R2
+     - In a behavioural model of x (90 kohm of sources, 2 pF, 250 ohm), a slower servo
+       leaves the sources' conductance error standing longer while the column's returning
+       charge, which partly cancels it, shrinks: the error after an up step at ss, 105 C
+       grows from -0.24 / -0.10 / -0.01 uA to -0.42 / -0.30 / -0.12 uA at 30 ns / 300 ns /
+       1 us, and the rms error of a random sequence from 0.085 to 0.136 uA.
+     - blocks a row (input_drift, conversion_random)
+     - raise the output resistance of the 32 uA extra source and the 8 uA standing source
+       at x, and keep the servo's speed; not built
+     - input_step drift, conversion_random at ss, 105 C
+   * - R3
+     - The long pair leaves the tail 32 mV over its saturation voltage at ss, 105 C, 1.71 V
+       (320 mV before), and 2 mV with x 50 mV low after a down step.
+     - costs margin
+     - a variant at 8 uA of tail with a 1/2 pair keeps today's overdrive (rgc_loop 90.5 and
+       90.9 degrees at tt and ss, start-up decks at ss in place); not built
+     - operating point at ss, 105 C with x 50 mV low
+   * - R4
+     - Half the gm doubles the amplifier's offset at x (4.5 to 8.8 mV, 1 sigma), a common
+       current error of 0.049 to 0.098 uA through the sources' conductance.
+     - costs margin
+     - as R2
+     - input_offset samples
+   * - R5
+     - On entering test mode with 32 uA on the column x steps 37 mV and, with the slower
+       servo, still carries 0.08 uA of error 1 us later (0.01 uA before).
+     - costs margin
+     - the sequencer's wait after the column switch opens to be checked against it
+     - testmode entered with 32 uA on the column
+   * - R6
+     - vbp settles 0.95 us after iref with four units (3.6 us with one), not "well under a
+       microsecond" as the comment said.
+     - cosmetic
+     - comment reworded in the variant
+     - startup
+   * - R7
+     - The MIM array gives 16.4 pF, about 8,600 um2 of metal 3 and 4, against about
+       2,000 um2 of gate for the MOS capacitor.
+     - cosmetic
+     - area weighed against the gain, which was small
+     - none
+
+The same reviewer found no latch at power-up with g1 at 0 V (x starts under xref, so the
+amplifier always drives g1 up), the servo heavily damped with the column (Q near 0.07), no
+slewing on a full-scale step (about 1 uA needed against 8 uA), and the vbp line's levels and
+ratios unchanged with half the diode's threshold spread.
