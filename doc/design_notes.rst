@@ -856,7 +856,7 @@ Attempts, none built (input_step at tt unless named):
   line, one 2 uA diode against about 13 pF of gates, came up 2.5 us after the supplies.
   A 17 pF MIM capacitor to ground and a vbp diode of four units (8 uA) fixed both: 0 levels
   off at tt, ss and ff. input_step then gave 31.1, 29.6 and 36.1 ns at tt, ss and ff and
-  44.6 ns at ss, 105 C (109.1 ns before), rgc_loop 91.6 to 92.5 degrees and gate_loop
+  44.6 ns at ss, 105 C (109.1 ns before), rgc_loop 91.3 to 92.5 degrees and gate_loop
   unchanged, and the power bench 2.26 mW. The pseudo-random run gave 5 errors at tt and 9
   at ss, 105 C (5 and 10 before), and the design review of the change (R2 to R4) expects
   the sources' conductance at x to leave a longer error, so it was not built.
