@@ -9,13 +9,19 @@ or mismatch sample). Runs of a planted fault are marked.
 
 .. include:: ci_time_table.rst
 
-The CI run of commit bdf5810 (the table above) took 77 minutes of wall time and 516
-CPU-minutes, 506 of them in ngspice, on this session's 8-core machine. A whole-circuit ramp
-took 14 to 17 CPU-minutes, against 34 to 41 with trtol=1, Sparse and the second circuit's
-comparator on the same machine. The test-mode bench's d_cosim deck is now the longest
-single run (about 35 CPU-minutes) and ends the run. The trim-feed fault costs 7 CPU-minutes
-on the model_params bench instead of 69 on the model bench. The target of 60 minutes and
-350 CPU-minutes is not met: the eleven ramps alone take 182 CPU-minutes.
+The CI run of commit e711153 (the table above) took 89 minutes of wall time and 603
+CPU-minutes, 592 of them in ngspice, on this session's 8-core machine. Its circuit is that
+of the CI run of commit bdf5810 (77 minutes, 516 CPU-minutes, 506 in ngspice), and it gave
+the same figure in every row that both runs hold. The only new simulation is the
+input_offset bench (8 samples, 3.0 CPU-minutes), but every unchanged deck took longer: the
+tt ramp 16.6 CPU-minutes against 15.8, the ss ramp 19.3 against 17.7, the test-mode decks
+18.1 and 42.3 against 14.4 and 36.7. The host ran about 16% slower than in the earlier run
+(the same decks, the same ngspice, 592 against 506 ngspice CPU-minutes with 3 of them new).
+A whole-circuit ramp took 16 to 19 CPU-minutes, against 34 to 41 with trtol=1, Sparse and
+the second circuit's comparator on the same machine. The test-mode bench's d_cosim deck is
+the longest single run (42 CPU-minutes here) and ends the run. The trim-feed fault costs 8
+CPU-minutes on the model_params bench instead of 69 on the model bench. The target of 60
+minutes and 350 CPU-minutes is not met: the eleven ramps alone take 205 CPU-minutes here.
 
 Maximum time step
 -----------------

@@ -120,8 +120,9 @@ trim takes out within its range.
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI run of commit bdf5810 (``signoff run`` on
-signoff/rhiqcol.toml and signoff/mirror_array.toml), whose circuit is that of this commit,
+Every figure below is from the CI run of commit e711153 (``signoff run`` on
+signoff/rhiqcol.toml and signoff/mirror_array.toml), whose circuit is that of this commit
+and of the earlier CI run of bdf5810, which gave the same figures,
 with the matched-half comparator, the default tolerance and the KLU solver.
 In every whole-circuit row the mirror array is simulated extracted from its layout
 (capacitance only) and the other blocks are schematics, marked "schematic, array
@@ -342,6 +343,22 @@ judge the model alone (model_enob), and say so in their view.
      - 3.79 ns
      - schematic, array extracted
      - not met, open
+   * - input_drift (own row)
+     - 0.1 uA
+     - input_step
+     - 0.90 uA
+     - 0.72 uA
+     - 1.75 uA
+     - schematic, array extracted
+     - not met, open
+   * - input_common_offset (own row)
+     - 0.3 uA, sigma of 8 samples
+     - input_offset
+     - 1.17 uA
+     - (typical only)
+     - (typical only)
+     - schematic, array extracted
+     - not met, open
    * - gate_loop_margin (own row)
      - 60 deg minimum
      - gate_loop
@@ -379,7 +396,7 @@ threshold error 0.14 LSB.
 .. figure:: transfer_tt.png
    :width: 70%
 
-   Transfer curve at tt_025C_1v80 (ramp bench, array extracted, CI run of bdf5810).
+   Transfer curve at tt_025C_1v80 (ramp bench, array extracted, CI run of e711153).
 
 .. figure:: dnl_tt.png
    :width: 70%
@@ -418,7 +435,7 @@ code on the next rising edge. The code of the conversion sampled at rising edge 
 therefore on d[3:0] from just after rising edge n + 1 until just after edge n + 2, one clock
 period of latency.
 
-In the ramp run above (CI run of bdf5810, tt_025C_1v80, 50 fF on each output) every one of the 26
+In the ramp run above (CI run of e711153, tt_025C_1v80, 50 fF on each output) every one of the 26
 transitions of d[3:0] came 0.65 to 0.71 ns after the rising edge of clk, both taken at half
 the supply at the pins (scripts/output_timing.py). The outputs then hold for the rest of the
 period. A receiver clocked by the same clk can take d on the next rising edge if its hold
@@ -466,10 +483,10 @@ flip-flops register on the one after.
    :width: 100%
 
    A whole sequence (top) and the first two entries shifted out on tdo (bottom), from the
-   testmode bench at tt_025C_1v80 (CI run of bdf5810, array extracted, trim 16, 32 uA on the
+   testmode bench at tt_025C_1v80 (CI run of e711153, array extracted, trim 16, 32 uA on the
    column), drawn by scripts/plot_testmode.py. Levels are read at half the supply.
 
-The drawing comes from the testmode bench in the CI run of commit bdf5810. That bench runs the
+The drawing comes from the testmode bench in the CI run of commit e711153. That bench runs the
 sequencer RTL in Icarus through d_cosim around the whole circuit (mirror array extracted,
 other blocks schematic), with 0.1 ns input delay, 0.35 ns clock to output and 0.5 ns
 output edges in the bridges and 1 kohm in series with every driven pin. It compares each

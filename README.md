@@ -29,14 +29,15 @@ DAC; doc/test_mode.rst gives its timing and the trim procedure.
 
 ## Results
 
-Figures are from the CI run of commit bdf5810 (.ci/run on a clean clone with an empty
-HOME, 2026-12-26, on this session's 8-core machine with 24 GB), whose circuit and benches
-are those of this commit. The comparator is the one with a matched half (design notes,
-Comparator with a matched half), every simulation runs at ngspice's default tolerance with
-the KLU solver, and no configuration sets trtol. The mirror array is simulated extracted
-from its layout in every row (C only); the other blocks are schematics. Rows that are not
-met are listed, with their best figures and the attempts made, in signoff/pending. Design
-reviews are in doc/design_review.rst.
+Figures are from the CI run of commit e711153 (.ci/run on a clean clone with an empty
+HOME, 2026-12-27, on this session's 8-core machine with 24 GB), whose circuit and benches
+are those of this commit. Its circuit is that of the CI run of commit bdf5810, and every row
+both runs hold gave the same figure. The comparator is the one with a matched half (design
+notes, Comparator with a matched half), every simulation runs at ngspice's default
+tolerance with the KLU solver, and no configuration sets trtol. The mirror array is
+simulated extracted from its layout in every row (C only); the other blocks are schematics.
+Rows that are not met are listed, with their best figures and the attempts made, in
+signoff/pending. Design reviews are in doc/design_review.rst.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -65,18 +66,22 @@ reviews are in doc/design_review.rst.
 | conversion_random (own row) | 0 code errors | tt 5, ss 1, ff 24: **not met** | random |
 | input_settling (own row) | 20 ns | 35.6, 33.6, 35.6 ns (tt, ss, ff): **not met** | input_step |
 | input_delay_spread (own row) | 0.8 ns | 3.87, 4.08, 3.79 ns (delay 11.0 ns at 2 uA to 7.1 ns at 30 uA at tt): **not met** | input_step |
+| input_drift (own row) | 0.1 uA | 0.90, 0.72, 1.75 uA (tt, ss, ff), largest change of any comparator input from 30 to 300 ns after a full-scale step: **not met** | input_step |
+| input_common_offset (own row) | 0.3 uA, sigma of 8 samples | 1.17 uA (samples -0.47 to +0.56 and down to -2.54 uA, mean -1.09 uA): **not met** | input_offset, tt, samples 1 to 8 |
 | gate_loop_margin (own row) | 60 deg | 61.3 to 73.6 deg | gate_loop |
 | comparator_trip_offset (own row) | -0.2 to 0.2 uA | -0.01, +0.01, -0.01 uA (tt, ss, ff), comparator 8 alone | comparator_trip |
 | comparator_decision_time (own row) | 6 ns | 5.03, 5.81, 4.96 ns (tt, ss, ff), comparator 8 alone at 1 uA | comparator_decision |
 | trim_step (own row) | 0.0078 to 0.0095 | 0.0087, 0.0085, 0.0088 (tt, ss, ff), the trim law's 1/116 is 0.0086 | model_params |
 | trim_carry (own row) | 0.5 to 1.5 steps | 0.985, 0.983, 0.985 steps; the trim-feed fault reads -7.0 steps there and is caught | model_params |
 
-That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF OPEN for rhiqcol: every row that failed (conversion_sine, conversion_random, input_settling, input_delay_spread) is on the pending list, and the three planted faults of rhiqcol (termination units left out, the sequencer's latency short, the trim feed of bit 4 halved) were caught. The trim-feed fault is now caught by trim_carry, a row of the short model_params bench, instead of by the model bench at every corner. The first CI run of this comparator (commit 9f80486) ran out of memory, because the command benches ran their own decks in parallel on top of signoff's eight jobs, so four ngspice runs were killed; the benches now keep to one or two runs each (doc/ci_time.rst, Memory).
+That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF OPEN for rhiqcol: 24 of its 30 specification items passed, every row that failed (conversion_sine, conversion_random, input_settling, input_delay_spread, input_drift, input_common_offset) is on the pending list, and the three planted faults of rhiqcol (termination units left out, the sequencer's latency short, the trim feed of bit 4 halved) were caught. The trim-feed fault is caught by trim_carry, a row of the short model_params bench.
 
-CI took 77 minutes of wall time and 516 CPU-minutes (506 of them in
-ngspice) on this machine's 8 cores, against the 120 minutes CI may take here, the target of
-60 minutes and 350 CPU-minutes, and the goal of 150 CPU-minutes that a 2-core machine needs:
-inside the 120 minutes and under the 110 minutes and 695 CPU-minutes of the CI run of 322af02 on the earlier machine, but over the target and the goal. doc/ci_time.rst gives the table per bench and run (doc/ci_time_table.rst,
+CI took 89 minutes of wall time and 603 CPU-minutes (592 of them in ngspice) on this
+machine's 8 cores, against the 120 minutes CI may take here, the target of 60 minutes and
+350 CPU-minutes, and the goal of 150 CPU-minutes that a 2-core machine needs. The CI run of
+bdf5810, with the same circuit, took 77 minutes and 516 CPU-minutes: the new input_offset
+bench adds 3 CPU-minutes, and every unchanged deck ran about 16% longer on the host this
+time (doc/ci_time.rst). doc/ci_time.rst gives the table per bench and run (doc/ci_time_table.rst,
 generated from that run's ngspice log by scripts/cpu_table.py), the memory that limits how
 many decks a command bench may run at once, and the solver settings. The headroom tables are
 in doc/headroom.rst, the crossings in doc/crossings.rst, the input path's time budget in
