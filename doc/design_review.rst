@@ -745,7 +745,8 @@ diode at four units so that the line comes up faster. The aim was the up step at
 about 0.5 uA while the servo brought it back (input_step, 109.1 ns of settling). One
 reviewer read the specification, the plan and the change alone, and ran small decks of its
 own (the pair's operating point, the MIM device, the vbp line, a behavioural model of x).
-The change was not built. In the whole-circuit runs it took the step at ss, 105 C to 44.6 ns
+The change was not built. In scratch whole-circuit runs (schematic blocks with the array
+extracted) it took the step at ss, 105 C to 44.6 ns
 and the three corners to 31.1, 29.6 and 36.1 ns, but the pseudo-random run gave 5 code
 errors at tt and 9 at ss, 105 C against 5 and 10 before (design notes, Drift after a
 full-scale step), and R2 to R4 below weigh against it.

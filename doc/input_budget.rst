@@ -218,8 +218,8 @@ schematic with the mirror array extracted.
 Measured against the budget
 ---------------------------
 
-Scratch runs of input_step with the drift figure (design notes, Drift after a full-scale
-step) put the stages of the table above in a different order from the estimate. The
+Scratch runs of input_step with the drift figure (schematic blocks with the array
+extracted; design notes, Drift after a full-scale step) put the stages of the table above in a different order from the estimate. The
 column and the servo's drift matter less than assumed, because a four times slower
 servo took 8 ns off the up step and nothing off the down step. What sets the figures is the gate loop at 8 uA of
 master current, which decides the down step, and the comparator inputs, which swing 0.4 V

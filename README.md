@@ -67,7 +67,7 @@ signoff/pending. Design reviews are in doc/design_review.rst.
 | input_settling (own row) | 20 ns | 35.6, 33.6, 35.6 ns (tt, ss, ff): **not met** | input_step |
 | input_delay_spread (own row) | 0.8 ns | 3.87, 4.08, 3.79 ns (delay 11.0 ns at 2 uA to 7.1 ns at 30 uA at tt): **not met** | input_step |
 | input_drift (own row) | 0.1 uA | 0.90, 0.72, 1.75 uA (tt, ss, ff), largest change of any comparator input from 30 to 300 ns after a full-scale step: **not met** | input_step |
-| input_common_offset (own row) | 0.3 uA, sigma of 8 samples | 1.17 uA (samples -0.47 to +0.56 and down to -2.54 uA, mean -1.09 uA): **not met** | input_offset, tt, samples 1 to 8 |
+| input_common_offset (own row) | 0.3 uA, sigma of 8 samples | 1.17 uA (samples from -2.54 to +0.56 uA, mean -1.09 uA): **not met** | input_offset, tt, samples 1 to 8 |
 | gate_loop_margin (own row) | 60 deg | 61.3 to 73.6 deg | gate_loop |
 | comparator_trip_offset (own row) | -0.2 to 0.2 uA | -0.01, +0.01, -0.01 uA (tt, ss, ff), comparator 8 alone | comparator_trip |
 | comparator_decision_time (own row) | 6 ns | 5.03, 5.81, 4.96 ns (tt, ss, ff), comparator 8 alone at 1 uA | comparator_decision |
