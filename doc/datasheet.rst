@@ -117,6 +117,15 @@ need their own supply above it. iref comes from an ideal current source in every
 Every threshold is scaled from it, so an error of iref on chip is a gain error, which the
 trim takes out within its range.
 
+Conversions are wrong for the first microseconds after power-up, while the 16 uA of iref
+charges the bias and mirror gate lines. Wait 6 us after the supplies and iref reach their
+values before using the codes. That is when the start-up bench judges the input path's
+levels and the supply current after the supplies and iref have risen together over 2 us
+(its other cases bring iref 2 us late, or the column current before the supplies), and
+they were right at tt, ss and ff in the CI run of e711153 (input_startup, schematic, array
+extracted). That bench holds the clock low: the wait with the clock running, and when the
+first valid code comes, have not been measured.
+
 Electrical characteristics
 --------------------------
 
@@ -575,11 +584,11 @@ By the trim law and the table's reading, T_15 becomes 29.25 x 115 / 116 = 29.00 
 The ramp of the same circuit puts T_15 at 29.49 uA at trim 16, so the best code is 14 and
 the table's choice is one step off. At n = 15 the ramp's T_15 would be 29.24 uA by the
 trim law, a full-scale error of +0.12 LSB and within the 0.75 LSB of trim_full_scale. We
-have not simulated the circuit at n = 15. Because
-the table reads T_15 only to 0.5 uA, two trim steps, the chosen code can be one step from
-the best one. The trim bench chooses its code from a ramp around T_15, and its
-trim_full_scale figure is the worst error over every code from two steps under to two steps
-over that best code, so it covers any code that this procedure can pick.
+have not simulated the circuit at n = 15. The table reads T_15 only to 0.5 uA, two trim
+steps, and the chosen code can be up to two steps from the best one. The trim bench
+chooses its code from a ramp around T_15, and its trim_full_scale figure is the worst
+error over every code from two steps under to two steps over that best code, so it covers
+any code that this procedure can pick.
 
 Mirror array layout
 -------------------

@@ -95,8 +95,8 @@ The trim code is chosen once, at 25 C and 1.8 V:
    0 to 31. This is the code that brings T_15 nearest 29 uA.
 #. Write n to trim[4:0] and keep it at every temperature and supply.
 
-The table reads T_15 only to 0.5 uA, which is two trim steps, so the chosen code can be one
-step from the best one.
+The table reads T_15 only to 0.5 uA, which is two trim steps, and the chosen code can be up
+to two steps from the best one.
 
 Logic bench
 -----------
