@@ -9,19 +9,21 @@ or mismatch sample). Runs of a planted fault are marked.
 
 .. include:: ci_time_table.rst
 
-The CI run of commit e711153 (the table above) took 89 minutes of wall time and 603
-CPU-minutes, 592 of them in ngspice, on this session's 8-core machine. Its circuit is that
-of the CI run of commit bdf5810 (77 minutes, 516 CPU-minutes, 506 in ngspice), and it gave
-the same figure in every row that both runs hold. The only new simulation is the
-input_offset bench (8 samples, 3.0 CPU-minutes), but every unchanged deck took longer: the
-tt ramp 16.6 CPU-minutes against 15.8, the ss ramp 19.3 against 17.7, the test-mode decks
-18.1 and 42.3 against 14.4 and 36.7. The host ran about 16% slower than in the earlier run
-(the same decks, the same ngspice, 592 against 506 ngspice CPU-minutes with 3 of them new).
-A whole-circuit ramp took 16 to 19 CPU-minutes, against 34 to 41 with trtol=1, Sparse and
-the second circuit's comparator on the same machine. The test-mode bench's d_cosim deck is
-the longest single run (42 CPU-minutes here) and ends the run. The trim-feed fault costs 8
-CPU-minutes on the model_params bench instead of 69 on the model bench. The target of 60
-minutes and 350 CPU-minutes is not met: the eleven ramps alone take 205 CPU-minutes here.
+The CI run of commit 0914c39 (the table above) took 47 minutes of wall time and 320
+CPU-minutes, 313 of them in ngspice, on this session's 8-core machine. Its circuit and
+benches are those of the CI runs of e711153 (89 minutes, 603 CPU-minutes, 592 in ngspice)
+and bdf5810 (77 minutes, 516 CPU-minutes, 506 in ngspice), and every figure that the README
+gives came out the same. Nothing in the project was made shorter: every deck took about half the CPU time
+it took in the run of e711153 (the tt ramp 10.9 CPU-minutes against 16.6, the ss ramp 11.6
+against 19.3, the test-mode decks 9.8 and 21.4 against 18.1 and 42.3), so the host ran
+faster. The run met the target of 60 minutes and 350 CPU-minutes on this host; on the host
+of e711153's run the same work took 603. A whole-circuit ramp took 9 to 12 CPU-minutes
+here, against 16 to 21 in e711153's run and 34 to 41 with trtol=1, Sparse and the second
+circuit's comparator. The test-mode bench's d_cosim deck is the longest single run (21
+CPU-minutes here) and ends the run. The trim-feed fault runs on the short model_params
+bench, 3.6 CPU-minutes here, where on the model bench it would cost about as much as that
+bench's own 33.7. The goal of 150 CPU-minutes is not met: the eleven ramps alone take 113
+CPU-minutes here.
 
 Maximum time step
 -----------------

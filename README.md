@@ -29,12 +29,12 @@ DAC; doc/test_mode.rst gives its timing and the trim procedure.
 
 ## Results
 
-Figures are from the CI run of commit e711153 (.ci/run on a clean clone with an empty
+Figures are from the CI run of commit 0914c39 (.ci/run on a clean clone with an empty
 HOME, 2026-12-27, on this session's 8-core machine with 24 GB), whose circuit and benches
-are those of this commit. Its circuit is that of the CI run of commit bdf5810, and every row
-both runs hold gave the same figure. The comparator is the one with a matched half (design
-notes, Comparator with a matched half), every simulation runs at ngspice's default
-tolerance with the KLU solver, and no configuration sets trtol. The mirror array is
+are those of this commit and of the CI runs of e711153 and bdf5810; every figure below came
+out the same in each of those runs that holds it. The comparator is the one with a matched
+half (design notes, Comparator with a matched half), every simulation runs at ngspice's
+default tolerance with the KLU solver, and no configuration sets trtol. The mirror array is
 simulated extracted from its layout in every row (C only); the other blocks are schematics.
 Rows that are not met are listed, with their best figures and the attempts made, in
 signoff/pending. Design reviews are in doc/design_review.rst.
@@ -76,12 +76,12 @@ signoff/pending. Design reviews are in doc/design_review.rst.
 
 That CI run ended with SIGNOFF PASS for mirror_array and SIGNOFF OPEN for rhiqcol: 24 of its 30 specification items passed, every row that failed (conversion_sine, conversion_random, input_settling, input_delay_spread, input_drift, input_common_offset) is on the pending list, and the three planted faults of rhiqcol (termination units left out, the sequencer's latency short, the trim feed of bit 4 halved) were caught. The trim-feed fault is caught by trim_carry, a row of the short model_params bench.
 
-CI took 89 minutes of wall time and 603 CPU-minutes (592 of them in ngspice) on this
+CI took 47 minutes of wall time and 320 CPU-minutes (313 of them in ngspice) on this
 machine's 8 cores, against the 120 minutes CI may take here, the target of 60 minutes and
-350 CPU-minutes, and the goal of 150 CPU-minutes that a 2-core machine needs. The CI run of
-bdf5810, with the same circuit, took 77 minutes and 516 CPU-minutes: the new input_offset
-bench adds 3 CPU-minutes, and every unchanged deck ran about 16% longer on the host this
-time (doc/ci_time.rst). doc/ci_time.rst gives the table per bench and run (doc/ci_time_table.rst,
+350 CPU-minutes, and the goal of 150 CPU-minutes that a 2-core machine needs. The target
+was met here only because the host ran faster: the CI run of e711153, with the same
+circuit and benches, took 89 minutes and 603 CPU-minutes, and every deck took about half
+that CPU time this time (doc/ci_time.rst). The goal is not met. doc/ci_time.rst gives the table per bench and run (doc/ci_time_table.rst,
 generated from that run's ngspice log by scripts/cpu_table.py), the memory that limits how
 many decks a command bench may run at once, and the solver settings. The headroom tables are
 in doc/headroom.rst, the crossings in doc/crossings.rst, the input path's time budget in
