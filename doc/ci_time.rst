@@ -13,17 +13,17 @@ The CI run of commit 0914c39 (the table above) took 47 minutes of wall time and 
 CPU-minutes, 313 of them in ngspice, on this session's 8-core machine. Its circuit and
 benches are those of the CI runs of e711153 (89 minutes, 603 CPU-minutes, 592 in ngspice)
 and bdf5810 (77 minutes, 516 CPU-minutes, 506 in ngspice), and every figure that the README
-gives came out the same. Nothing in the project was made shorter: every deck took about half the CPU time
-it took in the run of e711153 (the tt ramp 10.9 CPU-minutes against 16.6, the ss ramp 11.6
-against 19.3, the test-mode decks 9.8 and 21.4 against 18.1 and 42.3), so the host ran
-faster. The run met the target of 60 minutes and 350 CPU-minutes on this host; on the host
-of e711153's run the same work took 603. A whole-circuit ramp took 9 to 12 CPU-minutes
-here, against 16 to 21 in e711153's run and 34 to 41 with trtol=1, Sparse and the second
-circuit's comparator. The test-mode bench's d_cosim deck is the longest single run (21
-CPU-minutes here) and ends the run. The trim-feed fault runs on the short model_params
-bench, 3.6 CPU-minutes here, where on the model bench it would cost about as much as that
-bench's own 33.7. The goal of 150 CPU-minutes is not met: the eleven ramps alone take 113
-CPU-minutes here.
+gives came out the same. Nothing in the project was made shorter: each bench took 0.39 to
+0.71 times its CPU time in the run of e711153, 0.53 in all (the tt ramp 10.9 CPU-minutes
+against 16.6, the ss ramp 11.6 against 19.3, the test-mode decks 9.8 and 21.4 against 18.1
+and 42.3), so the host ran faster. The run met the target of 60 minutes and 350
+CPU-minutes on this host; on the host of e711153's run the same work took 603. A
+whole-circuit ramp took 9 to 12 CPU-minutes here, against 16 to 21 in e711153's run and 34
+to 41 with trtol=1, Sparse and the second circuit's comparator. The test-mode bench's
+d_cosim deck is the longest single run (21 CPU-minutes here) and ends the run. The
+trim-feed fault runs on the short model_params bench, 3.6 CPU-minutes here, where on the
+model bench it would cost about as much as that bench's own 33.7. The goal of 150
+CPU-minutes is not met: the eleven ramps alone take 113 CPU-minutes here.
 
 Maximum time step
 -----------------

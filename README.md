@@ -80,8 +80,8 @@ CI took 47 minutes of wall time and 320 CPU-minutes (313 of them in ngspice) on 
 machine's 8 cores, against the 120 minutes CI may take here, the target of 60 minutes and
 350 CPU-minutes, and the goal of 150 CPU-minutes that a 2-core machine needs. The target
 was met here only because the host ran faster: the CI run of e711153, with the same
-circuit and benches, took 89 minutes and 603 CPU-minutes, and every deck took about half
-that CPU time this time (doc/ci_time.rst). The goal is not met. doc/ci_time.rst gives the table per bench and run (doc/ci_time_table.rst,
+circuit and benches, took 89 minutes and 603 CPU-minutes, and each bench took 0.39 to
+0.71 times its CPU time there, 0.53 in all (doc/ci_time.rst). The goal is not met. doc/ci_time.rst gives the table per bench and run (doc/ci_time_table.rst,
 generated from that run's ngspice log by scripts/cpu_table.py), the memory that limits how
 many decks a command bench may run at once, and the solver settings. The headroom tables are
 in doc/headroom.rst, the crossings in doc/crossings.rst, the input path's time budget in
